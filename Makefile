@@ -1,0 +1,22 @@
+# Tomeli charge-metering macro: set-up and checks.
+#   make main     the main job: the whole front end on transistors at typical, 100 uA load;
+#                 prints the pulse count and the charge per pulse (conv bench, signoff sim)
+#   make test     the project's own tests (measurement code against known answers)
+#   make signoff  the sign-off run on every configuration in signoff/ (as CI does)
+#   make blocks   the block benches at typical (while designing)
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := bias integ comp dac
+
+.PHONY: main test signoff blocks
+main:
+	$(SIGNOFF) sim signoff/tomeli.toml conv --corner tt --at iload=1e-4
+
+test:
+	python3 tests/run_cases.py
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c; done
+
+blocks:
+	@set -e; for b in $(BLOCKS); do echo "== $$b"; benches/block/run.sh $$b; done

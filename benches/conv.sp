@@ -1,0 +1,61 @@
+conv: the whole front end converts a load current into pulses (transistors)
+* tomeli_afe with the external 50 ohm shunt from VDD and a load of {iload} (1 us edge at 1 us),
+* IBIAS = 100 nA from a source behind 1 Gohm, the fixed DAC code and SHORT/HOLD from kit
+* inverters fed by VDD-level PWL sources (2 ns edges), PULSE into a kit inverter and 50 fF.
+* HOLD is released at 20 us, after the bias tree settles. SHORT stays low (metering).
+* DAC code 29 = 011101b: the gm bench gives -1.30 nA at code 32 and an LSB of 1.015 nA at tt,
+* so code 29 leaves +1.75 nA (1.7 LSB), the code the calibration ends on (search, one step back).
+* Prints: q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
+*         f_hz       1 / mean period
+*         isupply_ua average current from VDD (macro pins, not the load) plus the bias input,
+*                    over the same whole periods, from the transient
+*         reset_ns   RST width at VDD/2 of the fifth pulse
+*         vopen_mv   VINT when RST falls through VDD/2 (switch opening), fifth pulse, less the
+*                    static VRST: the level of a twin tomeli_integ (own tomeli_bias, RST held
+*                    low) at the same corner, since at 1 mA the front end's own idle level never
+*                    settles between resets (it dips after each one; docs/notes/conv-static-vrst.md)
+.csparam iload_a={iload}
+.csparam vsupply={vdd}
+.include $ROOT/spice/tomeli_afe.sp
+vdd   vdd 0 {vdd}
+vam   vdd vmac 0
+vab   vdd vbs 0
+* external shunt and the load
+rsh   vdd inn 50
+iload inn 0 pwl(0 0 1u 0 2u {iload})
+* bias input: 100 nA behind 1 Gohm
+ibias vbs ibias 100n
+rbias vbs ibias 1g
+* logic drivers: kit inverters from VDD-level sources with 2 ns edges
+vhs   hsrc 0 pwl(0 0 20u 0 20.002u {vdd})
+xih   hold hsrc vmac 0 sg13g2_inv_1
+vlo   lo 0 0
+vhi   hi 0 {vdd}
+xis   short hi vmac 0 sg13g2_inv_1
+* code 29 = 011101b: D4 D3 D2 D0 high, D5 D1 low
+xd0   d0 lo vmac 0 sg13g2_inv_1
+xd1   d1 hi vmac 0 sg13g2_inv_1
+xd2   d2 lo vmac 0 sg13g2_inv_1
+xd3   d3 lo vmac 0 sg13g2_inv_1
+xd4   d4 lo vmac 0 sg13g2_inv_1
+xd5   d5 hi vmac 0 sg13g2_inv_1
+xdut  vmac 0 vdd inn ibias short hold d0 d1 d2 d3 d4 d5 pulse tomeli_afe
+* twin level for the static VRST (not counted in the supply)
+ibtw  vdd ibtw 100n
+rbtw  vdd ibtw 1g
+xbtw  vdd 0 ibtw igtw iltw ictw tomeli_bias
+xgtw  igtw igtw 0 0 sg13_lv_nmos w=1u l=8u
+xctw  ictw ictw 0 0 sg13_lv_nmos w=1u l=8u
+xtwin vdd 0 vitw lo iltw vrtw tomeli_integ
+* the SoC's counter input
+xload pl pulse vdd 0 sg13g2_inv_1
+cload pulse 0 50f
+.save v(pulse) v(xdut.rst) v(xdut.vint) v(xtwin.vrst) i(vam) i(vab)
+.control
+let tstop = 22e-6 + 12*4e-9/iload_a
+* largest step: 20 ns at 1 mA, 200 ns at 100 uA (a 150th of the period)
+let tmax = 2e-11/iload_a
+tran 10n $&tstop 0 $&tmax
+.endc
+.include $ROOT/benches/meas/conv.ctl
+.end

@@ -1,0 +1,45 @@
+gm: the transconductor core in metering mode, DC transfer at OUT = 0.5 V
+* The core (input switches, Gm, DAC at mid code 32) with SHORT low, its output held at 0.5 V
+* by a source (the integrator's mid swing), IGM = 50 nA from a bench source behind 1 Gohm.
+* INP is VDD; INN is the load end of the 50 ohm shunt, whose load current is swept 0 to
+* 1.1 mA in 10 uA steps (0 to 55 mV below INP).
+* Logic inputs come through kit inverters, as from the calibration logic's cells.
+* Prints: gm_us        small-signal Gm at zero input (first step, 0.5 mV)
+*         gm50_dev_pct large-signal Gm at 50 mV, (I(50 mV) - I(0))/50 mV, against gm_us, in %
+*         ioff_na      current into OUT at zero input (Gm offset plus the DAC at code 32)
+*         idd_ua       supply current of the core (DC, balanced)
+vdd   vdd 0 {vdd}
+vsup  vdd vcore 0
+ibg   0 igmsrc 50n
+rbg   igmsrc 0 1g
+vmg   igmsrc igm 0
+* external shunt (not a kit part) and the load current
+rsh   vdd inn 50
+iload inn 0 0
+* logic levels through kit inverters: SHORT = 0, D5 = 1 (code 32), D0..D4 = 0
+xis   short vdd vdd 0 sg13g2_inv_1
+xi5   d5 0 vdd 0 sg13g2_inv_1
+xi0   d0 vdd vdd 0 sg13g2_inv_1
+xi1   d1 vdd vdd 0 sg13g2_inv_1
+xi2   d2 vdd vdd 0 sg13g2_inv_1
+xi3   d3 vdd vdd 0 sg13g2_inv_1
+xi4   d4 vdd vdd 0 sg13g2_inv_1
+vout  out 0 0.5
+xdut  vcore 0 vdd inn short d0 d1 d2 d3 d4 d5 out igm tomeli_core
+.control
+dc iload 0 1.1m 10u
+let iout = i(vout)
+let n0 = iout[0]
+let n1 = iout[1]
+let n50 = iout[100]
+let gm_us = (n1 - n0)/0.0005*1e6
+let g50_us = (n50 - n0)/0.05*1e6
+let gm50_dev_pct = (g50_us/gm_us - 1)*100
+let ioff_na = n0*1e9
+let idd_ua = i(vsup)[0]*1e6
+echo "gm_us = $&gm_us"
+echo "gm50_dev_pct = $&gm50_dev_pct"
+echo "ioff_na = $&ioff_na"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,47 @@
+* conv measurement: shared by benches/conv.sp and its tests (tests/cases/conv_*.sp).
+* The deck runs its transient in a .control section before this one. Expects the vectors
+* iload_a and vsupply (.csparam), the nodes pulse, xdut.rst, xdut.vint and xtwin.vrst (a twin
+* integrator whose level is undisturbed: the static VRST), the
+* ammeters vam (macro supply) and vab (bias input), and at least 10 pulses in the run.
+* A missing pulse, node or ammeter stops it with an ngspice error (no figure is printed).
+.control
+let vh = vsupply/2
+meas tran m_t2 when v(pulse)=$&vh rise=2
+meas tran m_t4 when v(pulse)=$&vh rise=4
+meas tran m_t5 when v(pulse)=$&vh rise=5
+meas tran m_t10 when v(pulse)=$&vh rise=10
+let per = (m_t10 - m_t2)/8
+let ta = (m_t4 + m_t5)/2
+meas tran m_rw trig v(xdut.rst) val=$&vh rise=1 td=$&ta targ v(xdut.rst) val=$&vh fall=1 td=$&ta
+meas tran m_tf when v(xdut.rst)=$&vh fall=1 td=$&ta
+meas tran m_vo find v(xdut.vint) at=$&m_tf
+let tq1 = m_tf + 0.4*per
+let tq2 = m_tf + 0.9*per
+meas tran m_vrst avg v(xtwin.vrst) from=$&tq1 to=$&tq2
+meas tran m_iam avg i(vam) from=$&m_t2 to=$&m_t10
+meas tran m_iab avg i(vab) from=$&m_t2 to=$&m_t10
+let q_nc = iload_a*per*1e9
+let f_hz = 1/per
+let isupply_ua = (m_iam + m_iab)*1e6
+let reset_ns = m_rw*1e9
+let vopen_mv = (m_vo - m_vrst)*1e3
+echo "q_nc = $&q_nc"
+echo "f_hz = $&f_hz"
+echo "isupply_ua = $&isupply_ua"
+echo "reset_ns = $&reset_ns"
+echo "vopen_mv = $&vopen_mv"
+* pulses: rising crossings of VDD/2 on PULSE over the whole run
+let pv = v(pulse)
+let np = length(pv)
+let k = 1
+let pulses = 0
+while k < np
+  if pv[k] > vh
+    if pv[k-1] <= vh
+      let pulses = pulses + 1
+    end
+  end
+  let k = k + 1
+end
+echo "pulses = $&pulses"
+.endc
