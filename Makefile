@@ -6,7 +6,7 @@
 #   make blocks   the block benches at typical (while designing)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS  := bias integ comp dac
+BLOCKS  := bias inswitch gm dac integ comp
 
 .PHONY: main test signoff blocks
 main:

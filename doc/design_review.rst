@@ -20,8 +20,9 @@ them, could count its own HOLD edges and keep a search bit it should drop.
 *Rule:* PULSE is the comparator's own fired signal (the latch output of its minimum-width
 stage), buffered before the OR with HOLD. While HOLD is high the integrator is held at VRST,
 under VTH-, so the comparator is reset and PULSE stays low; HOLD edges never reach PULSE.
-tomeli_cal (not built yet) must also clear its pulse counter after HOLD falls and before its
-window opens, and its bench must check that HOLD toggling alone counts no pulse.
+tomeli_cal (not built yet; its description is ``docs/tomeli_cal.md``) must also clear its pulse
+counter after HOLD falls and before its window opens, and its bench must check that HOLD
+toggling alone counts no pulse.
 
 *Shown by:* the block bench ``benches/block/comp.sp`` (HOLD toggled with VIN low: it prints
 ``hold_pulses``, the PULSE edges counted, which must be 0) and the whole-circuit bench

@@ -41,9 +41,10 @@
 * gate current on VBN (about 0.1 nA at tt) takes a few % of PB's 4 LSB; the LSB reads low by that
 * fraction. The source is copied from VBN (NC) so that code 32 stays at zero regardless.
 *
-* Wire load: not modelled. Estimate 0.2 fF/um times a guessed 150 um route = 30 fF on OUT and
-* 60 fF on VBN (300 um through the unit array); against the 2 pF integrator and the pF of gate
-* on VBN this is negligible for a static block.
+* Wire loads (estimated, 0.2 fF/um times a guessed route): 60 fF on VBN (300 um through the unit
+* array), below as CWB; the 30 fF of OUT's route (150 um) is the front end's VINT estimate in
+* tomeli_afe. Against the 2 pF integrator and the pF of gate on VBN both are small for a static
+* block.
 *
 * Mismatch (estimate, Pelgrom, not simulated): unit sigma(I)/I = sigma(VT) gm/ID =
 * (3.9 mV um / sqrt(30 um^2)) / (n UT = 35 mV) = 2.0 %; 31 -> 32 carry sigma = 2.0 % sqrt(63)
@@ -256,4 +257,6 @@ xs5a m5 D5 x5 VSS sg13_lv_nmos w=0.15u l=0.13u
 xs5b y5 D5 m5 VSS sg13_lv_nmos w=0.15u l=0.13u
 xs5p m5 D5 VDD VDD sg13_lv_pmos w=0.15u l=1u
 xc5 OUT vcn y5 VSS sg13_lv_nmos w=0.15u l=4u m=32
+* ---- estimated wire load ----
+CWB vbn VSS 60f
 .ends tomeli_dac

@@ -17,7 +17,7 @@
 * fed from IGM).
 *
 * gm/ID sizing table: tt, 1.2 V, 27 C, balanced inputs at VDD, OUT at 0.5 V; operating point of
-* the schematic in the gm block bench (ngspice op, kit PSP models). Pair and triode rows read the
+* the schematic in benches/block/gm.sp (ngspice op, kit PSP models). Pair and triode rows read the
 * 4-device stack as one device (composite gm/ID from a DC sweep of the stack at 112 nA).
 *   device            W/L (um)           I (nA)  I/square  gm/ID (1/V)  VDS (V)  region
 *   reference XMR     1/8                50      0.40 uA   23           0.21     weak
@@ -35,11 +35,14 @@
 *   Gm = 3.92 uS; the triode width (0.85u) was set from the gm bench to put Gm near 4 uS.
 *   With W/L(triode) about W/L(pair)/1.2 the large-signal Gm at 50 mV is -0.7% off the
 *   small-signal Gm at tt (row: +-10%, budget 2%).
-* Results at tt (schematic, gm block bench: OUT at 0.5 V, INM swept 0 to 55 mV under INP = 1.2 V):
+* Results at tt (schematic, block bench benches/block/gm.sp by benches/block/run.sh gm: OUT at
+* 0.5 V, INM swept 0 to 55 mV under INP = 1.2 V, then OUT swept at balance):
 *   Gm 3.92 uS, Gm(50 mV)/Gm(0) - 1 = -0.68%, output current at zero input -1.2 nA (0.31 mV
-*   systematic), supply 1.46 uA plus the 50 nA IGM, output resistance 0.19 to 0.26 Gohm over
-*   OUT 0.4 to 0.75 V (target 1 Gohm, missed: the kit's NMOS has an early voltage of only
-*   about 2.6 V at L=10u, so a single cascode gives about 40x; see docs/notes/gm-output-resistance.md).
+*   systematic), supply 1.46 uA plus the 50 nA IGM, output resistance 0.17 Gohm (OUT 0.4 to
+*   0.5 V) and 0.22 Gohm (0.65 to 0.75 V) against a 1 Gohm target, missed: the kit's NMOS has an
+*   early voltage of only about 2.6 V at L=10u, so a single cascode gives about 40x (see
+*   docs/notes/gm-output-resistance.md). In the core with the DAC at code 32 (gm bench of the
+*   sign-off run): 3.91 / 3.98 / 3.56 uS and -0.69 / -1.09 / +0.21% at tt / slow / fast.
 * Supply (tt): tail 225 nA + followers 2x34 nA + outputs 2x5x111 nA + cascode bias 2x25 nA
 *   = 1.46 uA (budget 1.7 uA).
 * Estimated wire loads: 5 fF on OUT, D1, D2 and Q3 (about 25 um of metal at 0.2 fF/um in a

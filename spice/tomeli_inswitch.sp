@@ -9,12 +9,15 @@
 * the 0..50 mV input drop. An always-on dummy from INP to GP, and an always-off dummy on GP,
 * give GP and GN the same switch resistance, junctions and gate coupling, so the two inputs see
 * alike errors in both modes.
-* Sizes: W=1u L=0.5u: Ron about 12 kohm at ss, 1.08 V, 0 C (target 50 kohm); L=0.5u keeps the
-* off-state leakage in the fA range (target 10 pA at 70 C; the switch's VDS is 0..50 mV).
+* Sizes: W=1u L=0.5u: Ron 7 kohm at tt, about 12 kohm expected at ss, 1.08 V, 0 C (target
+* 50 kohm); L=0.5u keeps the off switch's subthreshold current small (target 10 pA at 70 C).
 * The node is a follower's gate (about 40 fF), so Ron*C is under 1 ns.
 * Local inverter for SHORT (minimum size: it switches once per calibration).
 * No static current (leakage only).
-* Results at tt (schematic, inswitch block bench benches/block/inswitch.sp): see that bench.
+* Results (schematic, block bench benches/block/inswitch.sp by benches/block/run.sh inswitch, tt):
+*   Ron 7.2 kohm at 27 C (7.8 kohm at 70 C); current into GN at INN = GN, 50 mV across the off
+*   switch: 14.8 pA at 27 C, 8.9 pA at 70 C (mostly gate tunnelling of the on switch, with
+*   7 kohm it moves GN by 0.1 uV); with SHORT = 1, GN equals INP. Ron at ss is not run yet.
 * Estimated wire loads: 3 fF on GP and GN (15 um at 0.2 fF/um, inside the core).
 .subckt tomeli_inswitch VDD VSS INP INN SHORT GP GN
 XS1   GN SHORT INN VDD sg13_lv_pmos w=1u l=0.5u    $ metering switch INN -> GN, on while SHORT = 0

@@ -11,7 +11,8 @@ same current an intrinsic gain of about 30. One cascode then gives 6 Mohm x 40, 
 
 Fix so far: NMOS cascodes lengthened to 4u/2u, the NMOS mirror at 2u/10u (VGS 0.30 V, which
 also keeps the input side's low-voltage cascode saturated and cut the systematic offset from
--4.2 to -1.3 nA). Still open (signoff/pending, gm-rout): a regulated cascode would reach
+-4.2 to -1.3 nA); benches/block/gm.sp now reads 0.17 Gohm (OUT 0.4 to 0.5 V) and 0.22 Gohm
+(0.65 to 0.75 V). Still open (signoff/pending, gm-rout): a regulated cascode would reach
 about 10 Gohm but is a feedback loop with a stability bench of its own; a second cascode
 needs about 0.12 V more than the VINT band leaves at the slow corner. The effect of the finite
 resistance is a leak that grows along the ramp (about 1.5 nA over 0.3 V); it enters the model
