@@ -48,7 +48,7 @@
 * command: benches/block/run.sh comp (ngspice, tt, 27 C, 1.2 V).
 * Outside tt (a shortened copy of the bench before the timer cap grew to 1.3u, no vth_lo, ICMP 45 /
 * 55 nA): ss, 1.08 V, 0 C: delay 57 ns, width 89 ns; ff, 1.32 V, 70 C: delay 32 ns, width 70 ns,
-* 0.50 uA. In the whole circuit (signoff run, comp and conv benches) the delay is 32 / 43 / 26 ns
+* 0.50 uA. In the whole circuit (signoff run, comp and conv benches) the delay is 31 / 42 / 26 ns
 * and the reset width 75 / 73 / 80 to 83 ns at tt / slow / fast.
 * Power-up with HOLD low: PULSE and RST follow VDD up to 0.9 V before ICMP flows, then settle low;
 * with HOLD high (the logic's reset state) PULSE stays low (docs/notes/comp-powerup-pulse.md).

@@ -42,8 +42,8 @@ no figure comes from a model yet). DAC code 29 at every corner; corners tt (1.2 
 |---|---|---|---|---|---|
 | conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.91 nC at 100 uA, 3.25 nC at 1 mA | | | met |
 | q_per_pulse: charge per pulse (1.5 to 6 nC) | conv | 2.91 / 3.25 nC | 3.40 / 3.74 nC | 2.81 / 3.01 nC | met on the schematic; extracted core pending |
-| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.69% | -1.09% | +0.21% | met on the schematic; extracted core pending |
-| comp_delay (200 ns) | comp | 32 ns | 43 ns | 26 ns | met |
+| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.68% | -1.08% | +0.19% | met on the schematic; extracted core pending |
+| comp_delay (200 ns) | comp | 31 ns | 42 ns | 26 ns | met |
 | isupply at 1 mA, typical (3.5 uA) | conv | 2.37 uA | | | met |
 | isupply_stretch (2.0 uA, stretch) | conv | 2.37 uA | | | missed (stretch) |
 | startup: first pulse after HOLD falls (150 us) | startup | 30.5 us | 36.0 us | 29.4 us | met |
@@ -52,8 +52,8 @@ no figure comes from a model yet). DAC code 29 at every corner; corners tt (1.2 
 
 Other figures of the same run: Gm 3.91 / 3.98 / 3.56 uS and zero-input output current
 -1.23 / -0.98 / -3.49 nA (gm bench, DAC at code 32); pulse frequency at 100 uA 34.3 / 29.4 /
-35.5 kHz; reset width 75 / 73 / 80 ns; VINT at switch opening less the static VRST 0.36 / 5.6 /
--0.16 mV at 100 uA (conv); static VTH+ 0.672 / 0.746 / 0.585 V, VTH- 0.649 / 0.726 / 0.559 V
+35.5 kHz; reset width 75 / 73 / 80 ns; VINT at switch opening less the static VRST 0.31 / 5.6 /
+-0.20 mV at 100 uA (conv); static VTH+ 0.672 / 0.746 / 0.585 V, VTH- 0.649 / 0.726 / 0.559 V
 (comp); no PULSE edge while HOLD toggles (hold). The review findings and what covers them are
 in docs/review.md; design failures met on the way, with their causes and fixes, in docs/notes/.
 

@@ -10,4 +10,4 @@ limit that R1 describes at other corners.
 
 Fix: pair 1u/40u (4.5 uA per square, composite gm/ID 11 from a DC sweep of the stack),
 triode pair 0.85u/40u, K raised from 4 to 5 so that Gm stays near 4 uS (3.91 uS at tt). The
-gm bench gives -0.69% at tt, -1.09% at slow and +0.21% at fast.
+gm bench of the sign-off run gives -0.68% at tt, -1.08% at slow and +0.19% at fast.
