@@ -20,7 +20,7 @@ them, could count its own HOLD edges and keep a search bit it should drop.
 *Rule:* PULSE is the comparator's own fired signal (the latch output of its minimum-width
 stage), buffered before the OR with HOLD. While HOLD is high the integrator is held at VRST,
 under VTH-, so the comparator is reset and PULSE stays low; HOLD edges never reach PULSE.
-tomeli_cal (not built yet; its description is ``docs/tomeli_cal.md``) must also clear its pulse
+tomeli_cal (not built yet; its description is ``doc/tomeli_cal.md``) must also clear its pulse
 counter after HOLD falls and before its window opens, and its bench must check that HOLD
 toggling alone counts no pulse.
 

@@ -44,14 +44,14 @@
 *   VREF kick behind 1 Mohm 0.45 mV p-p; HOLD toggling with VIN low: 0 PULSE edges, RST follows HOLD;
 *   power-up with VIN low and HOLD low: RST and PULSE settle low
 * These tt figures come from the schematic with the estimated wire loads, bench benches/block/comp.sp
-* (run with the sign-off's step control: chgtol=1e-16 trtol=1 rshunt=1e12, docs/notes/sim-timestep.md),
+* (run with the sign-off's step control: chgtol=1e-16 trtol=1 rshunt=1e12, doc/notes/sim-timestep.md),
 * command: benches/block/run.sh comp (ngspice, tt, 27 C, 1.2 V).
 * Outside tt (a shortened copy of the bench before the timer cap grew to 1.3u, no vth_lo, ICMP 45 /
 * 55 nA): ss, 1.08 V, 0 C: delay 57 ns, width 89 ns; ff, 1.32 V, 70 C: delay 32 ns, width 70 ns,
 * 0.50 uA. In the whole circuit (signoff run, comp and conv benches) the delay is 31 / 42 / 26 ns
 * and the reset width 75 / 73 / 80 to 83 ns at tt / slow / fast.
 * Power-up with HOLD low: PULSE and RST follow VDD up to 0.9 V before ICMP flows, then settle low;
-* with HOLD high (the logic's reset state) PULSE stays low (docs/notes/comp-powerup-pulse.md).
+* with HOLD high (the logic's reset state) PULSE stays low (doc/notes/comp-powerup-pulse.md).
 * Estimated input offset (Pelgrom, not simulated): pair 1u x 1u 5.5 mV and loads 0.5u x 0.15u
 * 11 mV (referred 1:1, both in weak inversion at equal current): sigma(VTH+) about 13 mV.
 *

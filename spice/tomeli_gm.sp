@@ -41,7 +41,7 @@
 *   systematic), supply 1.46 uA plus the 50 nA IGM, output resistance 0.17 Gohm (OUT 0.4 to
 *   0.5 V) and 0.22 Gohm (0.65 to 0.75 V) against a 1 Gohm target, missed: the kit's NMOS has an
 *   early voltage of only about 2.6 V at L=10u, so a single cascode gives about 40x (see
-*   docs/notes/gm-output-resistance.md). In the core with the DAC at code 32 (gm bench of the
+*   doc/notes/gm-output-resistance.md). In the core with the DAC at code 32 (gm bench of the
 *   sign-off run): 3.91 / 3.98 / 3.56 uS and -0.68 / -1.08 / +0.19% at tt / slow / fast.
 * Supply (tt): tail 225 nA + followers 2x34 nA + outputs 2x5x111 nA + cascode bias 2x25 nA
 *   = 1.46 uA (budget 1.7 uA).

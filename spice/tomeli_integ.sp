@@ -26,7 +26,7 @@
 * The boost source XPB hangs on its own gate node GB, fed from ILVL through a triode PMOS (about
 * 2.5 Mohm) with a 2x100 um2 MOS decap: when XPB switches, its drain step and channel charge kick
 * its gate by about 4 mV (at tt); without the RC the kick landed on ILVL, so on the VREF mirror
-* (see docs/notes/integ-boost-kick.md). The kick raises the boost current by about 7%; XPB's
+* (see doc/notes/integ-boost-kick.md). The kick raises the boost current by about 7%; XPB's
 * size (7 x 2u/0.5u) and the level count (74) were set on the bench with the kick included.
 *
 * Results, tt 1.2 V 27 C, from the schematic: block bench benches/block/integ.sp run by

@@ -13,7 +13,7 @@ tomeli_comp block bench: reset loop on the 1 mA ramp, slow ramp for the static t
 *   instance's own VDD, as from the bias tree, so i(vd1) counts ICMP; the mirror's reference diode
 *   sits on a separate supply vddb. VREF: 0.65 V behind 1 Mohm. PULSE: kit inverter + 50 fF.
 * Max time step 1 ns: with 10 ns steps the latch was seen to flip spuriously and the run stopped
-*   with 'timestep too small' (docs/notes/comp-timestep.md).
+*   with 'timestep too small' (doc/notes/comp-timestep.md).
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e12
 .param vdd=1.2
 vd1  vdd1 0 pwl(0 0 2u {vdd})

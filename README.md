@@ -55,7 +55,7 @@ Other figures of the same run: Gm 3.91 / 3.98 / 3.56 uS and zero-input output cu
 35.5 kHz; reset width 75 / 73 / 80 ns; VINT at switch opening less the static VRST 0.31 / 5.6 /
 -0.20 mV at 100 uA (conv); static VTH+ 0.672 / 0.746 / 0.585 V, VTH- 0.649 / 0.726 / 0.559 V
 (comp); no PULSE edge while HOLD toggles (hold). The review findings and what covers them are
-in docs/review.md; design failures met on the way, with their causes and fixes, in docs/notes/.
+in docs/review.md; design failures met on the way, with their causes and fixes, in doc/notes/.
 
 ## Set-up
 
@@ -82,4 +82,4 @@ done the run ends SIGNOFF OPEN at best.
 - signoff/: tomeli.toml (the configuration), tomeli.limits.toml (the locked limits, a copy),
   pending (what is not met or not built).
 - tests/: the measurement tests (tests/cases/, run by tests/run_cases.py).
-- doc/design_review.rst, docs/review.md, docs/notes/: review cases, review table, design notes.
+- doc/design_review.rst, docs/review.md, doc/notes/: review cases, review table, design notes.
