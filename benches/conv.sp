@@ -3,9 +3,10 @@ conv: the whole front end converts a load current into pulses (transistors)
 * IBIAS = 100 nA from a source behind 1 Gohm, the fixed DAC code and SHORT/HOLD from kit
 * inverters fed by VDD-level PWL sources (2 ns edges), PULSE into a kit inverter and 50 fF.
 * HOLD is released at 20 us, after the bias tree settles. SHORT stays low (metering).
-* DAC code 29 = 011101b: the gm bench gives -1.30 nA at code 32 and an LSB of 1.015 nA at tt,
-* so code 29 leaves +1.75 nA (1.7 LSB), the code the calibration ends on (search, one step back).
-* Prints: q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
+* DAC code: the one the calibration ends on at this corner, found first on the trim fixture
+* (benches/trim.inc, search benches/meas/trim.ctl), which is then removed before the transient.
+* Prints: code, ires_na, thr_na, cal_err (the search, benches/meas/trim.ctl)
+*         q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
 *         f_hz       1 / mean period
 *         isupply_ua average current from VDD (macro pins, not the load) plus the bias input,
 *                    over the same whole periods, from the transient
@@ -32,13 +33,20 @@ xih   hold hsrc vmac 0 sg13g2_inv_1
 vlo   lo 0 0
 vhi   hi 0 {vdd}
 xis   short hi vmac 0 sg13g2_inv_1
-* code 29 = 011101b: D4 D3 D2 D0 high, D5 D1 low
-xd0   d0 lo vmac 0 sg13g2_inv_1
-xd1   d1 hi vmac 0 sg13g2_inv_1
-xd2   d2 lo vmac 0 sg13g2_inv_1
-xd3   d3 lo vmac 0 sg13g2_inv_1
-xd4   d4 lo vmac 0 sg13g2_inv_1
-xd5   d5 hi vmac 0 sg13g2_inv_1
+* DAC code c5..c0 from the search: inverter input low makes the bit 1
+.param trim=1 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
+eb0   b0 0 vmac 0 {1-c0}
+eb1   b1 0 vmac 0 {1-c1}
+eb2   b2 0 vmac 0 {1-c2}
+eb3   b3 0 vmac 0 {1-c3}
+eb4   b4 0 vmac 0 {1-c4}
+eb5   b5 0 vmac 0 {1-c5}
+xd0   d0 b0 vmac 0 sg13g2_inv_1
+xd1   d1 b1 vmac 0 sg13g2_inv_1
+xd2   d2 b2 vmac 0 sg13g2_inv_1
+xd3   d3 b3 vmac 0 sg13g2_inv_1
+xd4   d4 b4 vmac 0 sg13g2_inv_1
+xd5   d5 b5 vmac 0 sg13g2_inv_1
 xdut  vmac 0 vdd inn ibias short hold d0 d1 d2 d3 d4 d5 pulse tomeli_afe
 * twin level for the static VRST (not counted in the supply)
 ibtw  vdd ibtw 100n
@@ -50,6 +58,10 @@ xtwin vdd 0 vitw lo iltw vrtw tomeli_integ
 * the SoC's counter input
 xload pl pulse vdd 0 sg13g2_inv_1
 cload pulse 0 50f
+.if (trim == 1)
+.include $ROOT/benches/trim.inc
+.endif
+.include $ROOT/benches/meas/trim.ctl
 .save v(pulse) v(xdut.rst) v(xdut.vint) v(xtwin.vrst) i(vam) i(vab)
 .control
 let tstop = 22e-6 + 12*4e-9/iload_a
