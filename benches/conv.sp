@@ -15,6 +15,7 @@ conv: the whole front end converts a load current into pulses (transistors)
 *                    static VRST: the level of a twin tomeli_integ (own tomeli_bias, RST held
 *                    low) at the same corner, since at 1 mA the front end's own idle level never
 *                    settles between resets (it dips after each one; doc/notes/conv-static-vrst.md)
+*         vrst_v     the static VRST itself (the twin level, same window)
 .csparam iload_a={iload}
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_afe.sp

@@ -25,11 +25,13 @@ let f_hz = 1/per
 let isupply_ua = (m_iam + m_iab)*1e6
 let reset_ns = m_rw*1e9
 let vopen_mv = (m_vo - m_vrst)*1e3
+let vrst_v = m_vrst
 echo "q_nc = $&q_nc"
 echo "f_hz = $&f_hz"
 echo "isupply_ua = $&isupply_ua"
 echo "reset_ns = $&reset_ns"
 echo "vopen_mv = $&vopen_mv"
+echo "vrst_v = $&vrst_v"
 * pulses: rising crossings of VDD/2 on PULSE over the whole run
 let pv = v(pulse)
 let np = length(pv)

@@ -4,6 +4,7 @@ conv measurement, known answer: a 30 us pulse train at iload 100 uA
 * expect isupply_ua 2.2
 * expect reset_ns 81.0
 * expect vopen_mv 1.2
+* expect vrst_v 0.35
 * expect pulses 10
 * PULSE rises at 10, 40, ..., 280 us (10 pulses); RST is 81 ns wide at half swing;
 * VINT falls from 0.65 to 0.3512 V in 40 ns after RST rises and ramps back over the period,
