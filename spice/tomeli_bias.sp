@@ -1,50 +1,43 @@
-* tomeli_bias: bias mirror tree, from the bench's 100 nA IBIAS to one current per block
-*
-* Ports: VDD VSS IBIAS IGM ILVL ICMP
-*   IBIAS  in:  100 nA from the bench (a current source behind 1 Gohm), into the NMOS
-*               reference stack XD1/XD2 + XDC (the node sits at about 0.55 V)
-*   ILVL   out: 50 nA SINK (NMOS cascoded), pulled out of tomeli_integ's PMOS diode
-*   IGM    out: 50 nA SOURCE (PMOS cascoded), into tomeli_gm's reference NMOS diode (0.21 V)
-*   ICMP   out: 50 nA SOURCE (PMOS cascoded), into tomeli_comp's NMOS diode
-* No self-biased loop: every current is a copy of IBIAS, so nothing here needs a start-up.
-*
-* Both mirrors are plain cascode mirrors (reference = a bottom diode under a diode-connected
-* cascode), so every bottom device sits at VDS = VGS of the reference: the kit's long NMOS has
-* an early voltage of only about 2.6 V (L=10u), and an uncascoded copy at 0.8 V would read
-* 20% high. Compliance: NMOS outputs work above about 0.35 V (ILVL sits near 0.8 V), PMOS
-* outputs below about VDD - 0.55 V (IGM 0.21 V, ICMP about 0.25 V).
-* Unit: NMOS 4u/10u, PMOS 4u/10u at 50 nA (weak inversion; WL = 40 um2 gives sigma(VT)
-* 0.6 mV NMOS, 0.35 mV PMOS, about 1.4% and 0.8% sigma in current; the 2% at 3 sigma target
-* asks about 180 um2 per unit and is left to the drawn core's area pass).
-* Current from VDD and IBIAS, tt: IBIAS 100 nA + inner branch 50 nA = 150 nA here; the three
-* outputs (150 nA) are drawn in the blocks they feed (budget 0.30 uA for the tree).
-* Results at tt (schematic, bias block bench benches/block/bias.sp, plain ngspice):
-*   see the bench's header; IGM, ICMP, ILVL within 1% of 50 nA.
-* Estimated wire loads: 20 fF on IBIAS (about 100 um from the macro's edge at 0.2 fF/um),
-*   10 fF on each of IGM, ICMP and ILVL (about 50 um between blocks), 5 fF on the mirror gates.
+* tomeli_bias: bias mirror tree
+* ---- mirror units: 8 (NMOS) or 4 (PMOS) series devices of 2u/10u on one gate; each a separate
+* ---- instance, so each draws its own mismatch
+.subckt tomeli_bias_nu D G S
+X1 D  G n1 S sg13_lv_nmos w=2u l=10u     $ 2u x 80u: gm/ID about 16 at 50 nA, sigma(I) about 0.5%
+X2 n1 G n2 S sg13_lv_nmos w=2u l=10u
+X3 n2 G n3 S sg13_lv_nmos w=2u l=10u
+X4 n3 G n4 S sg13_lv_nmos w=2u l=10u
+X5 n4 G n5 S sg13_lv_nmos w=2u l=10u
+X6 n5 G n6 S sg13_lv_nmos w=2u l=10u
+X7 n6 G n7 S sg13_lv_nmos w=2u l=10u
+X8 n7 G S  S sg13_lv_nmos w=2u l=10u
+.ends tomeli_bias_nu
+.subckt tomeli_bias_pu D G S
+X1 D  G n1 S sg13_lv_pmos w=2u l=10u     $ 2u x 40u: VSG 0.55 V at tt; longer draws more gate current
+X2 n1 G n2 S sg13_lv_pmos w=2u l=10u
+X3 n2 G n3 S sg13_lv_pmos w=2u l=10u
+X4 n3 G S  S sg13_lv_pmos w=2u l=10u
+.ends tomeli_bias_pu
 .subckt tomeli_bias VDD VSS IBIAS IGM ILVL ICMP
-* ---- NMOS reference: 100 nA as two 50 nA units under one diode-connected cascode ----
-XDC   IBIAS IBIAS NB VSS sg13_lv_nmos w=2u l=2u    $ cascode diode: gate line for the NMOS cascodes
-XD1   NB NB VSS VSS sg13_lv_nmos w=4u l=10u        $ reference unit 1 (50 nA)
-XD2   NB NB VSS VSS sg13_lv_nmos w=4u l=10u        $ reference unit 2 (50 nA)
-* ---- NMOS outputs (1 unit = 50 nA each) ----
-XNL   NL NB VSS VSS sg13_lv_nmos w=4u l=10u        $ ILVL unit
-XNLC  ILVL IBIAS NL VSS sg13_lv_nmos w=1u l=2u     $ ILVL cascode (half the width: 1/2 the current of XDC)
-XNI   NI NB VSS VSS sg13_lv_nmos w=4u l=10u        $ inner unit, feeds the PMOS reference
-XNIC  PC IBIAS NI VSS sg13_lv_nmos w=1u l=2u       $ inner cascode
-* ---- PMOS reference: 50 nA ----
-XPD   PD PD VDD VDD sg13_lv_pmos w=4u l=10u        $ PMOS reference unit
-XPDC  PC PC PD VDD sg13_lv_pmos w=2u l=2u          $ cascode diode: gate line for the PMOS cascodes
-* ---- PMOS outputs ----
-XPG   PG PD VDD VDD sg13_lv_pmos w=4u l=10u        $ IGM unit
-XPGC  IGM PC PG VDD sg13_lv_pmos w=2u l=2u         $ IGM cascode
-XPC   PK PD VDD VDD sg13_lv_pmos w=4u l=10u        $ ICMP unit
-XPCC  ICMP PC PK VDD sg13_lv_pmos w=2u l=2u        $ ICMP cascode
-* ---- estimated wire loads ----
-CWB   IBIAS VSS 20f
-CWG   IGM VSS 10f
-CWC   ICMP VSS 10f
-CWL   ILVL VSS 10f
-CWNB  NB VSS 5f
-CWPD  PD VSS 5f
+* ---- NMOS: self-cascode units, every gate on IBIAS; the wide cascode's lower VGS leaves the
+* ---- unit 0.2 V of VDS (saturated, and equal in every copy); outputs work above about 0.3 V
+XDC   IBIAS IBIAS NX VSS sg13_lv_nmos w=20u l=1u m=2   $ reference cascode, 100 nA: same density as the copies'
+XD1   NX IBIAS VSS tomeli_bias_nu                      $ reference unit 1 (50 nA)
+XD2   NX IBIAS VSS tomeli_bias_nu                      $ reference unit 2 (50 nA)
+XNLC  ILVL IBIAS NL VSS sg13_lv_nmos w=20u l=1u        $ ILVL cascode; L=1u keeps its drain's pull on NL small
+XNL   NL IBIAS VSS tomeli_bias_nu                      $ ILVL unit (sink)
+XNIC  PD IBIAS NI VSS sg13_lv_nmos w=20u l=1u          $ inner cascode
+XNI   NI IBIAS VSS tomeli_bias_nu                      $ inner unit: feeds the PMOS reference
+* ---- PMOS: self-cascode units, every gate on PD (one VSG below VDD: room for the inner copy)
+XPDC  PD PD PX VDD sg13_lv_pmos w=10u l=1u             $ reference cascode
+XPD   PX PD VDD tomeli_bias_pu                         $ PMOS reference unit
+XPGC  IGM PD PG VDD sg13_lv_pmos w=10u l=1u            $ IGM cascode; outputs work below about VDD - 0.35 V
+XPG   PG PD VDD tomeli_bias_pu                         $ IGM unit (source)
+XPCC  ICMP PD PK VDD sg13_lv_pmos w=10u l=1u           $ ICMP cascode
+XPC   PK PD VDD tomeli_bias_pu                         $ ICMP unit (source)
+* ---- estimated wire loads: 0.2 fF/um times a guessed route length
+CWB   IBIAS VSS 20f    $ 100 um from the macro's edge, and the gate line
+CWG   IGM VSS 10f      $ 50 um to the Gm
+CWC   ICMP VSS 10f     $ 50 um to the comparator
+CWL   ILVL VSS 10f     $ 50 um to the integrator
+CWPD  PD VSS 5f        $ 25 um gate line
 .ends tomeli_bias

@@ -1,18 +1,19 @@
 comp measurement, missing input: the slow-ramp comparator never fires, which must fail
 * expect fail
-* The circuit of comp_known.sp with rst2 held low: no static threshold can be read, so the
-* run must stop with an error, not print a delay.
+* comp_known.sp with RST2 held low: no static threshold can be read.
 .csparam vsupply=1.2
 .subckt known_afe2
 vi vint 0 pulse(0.35 0.70 0 3u 10n 0 3.01u)
-vr rst 0 pulse(0 1.2 2.7065u 1n 1n 60n 3.01u)
+vr rst 0 pulse(0 1.2 2.878071u 1n 1n 60n 3.01u)
+vf vref 0 0.67
 .ends
 xdut known_afe2
-vp pulse 0 pulse(0 1.2 2.7065u 1n 1n 60n 3.01u)
-v2 vin2 0 pwl(0 0.55 20u 0.55 60u 0.75 100u 0.55)
+vp pulse 0 pulse(0 1.2 2.878071u 1n 1n 60n 3.01u)
+v2 vin2 0 pwl(0 0.56 1u 0.56 28u 0.695 50u 0.585)
+vf2 vref2 0 0.65
 vr2 rst2 0 0
 .control
-tran 2n 100u
+tran 2n 50u
 .endc
 .include ../../benches/meas/comp.ctl
 .end

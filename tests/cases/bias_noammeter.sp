@@ -1,0 +1,20 @@
+bias_mm measurement, missing ammeter: no vml, which must fail
+* expect fail
+* bias_known.sp with ILVL drawn straight from VDD.
+.csparam vsupply=1.2
+vdd vdd 0 1.2
+ib  vdd ibs 100n
+vmb ibs ibias 0
+rb  ibias 0 1k
+ig  0 igm 51n
+vmg igm igd 0
+rg  igd 0 1k
+ic  0 icmp 49.5n
+vmc icmp icd 0
+rc  icd 0 1k
+il  vdd 0 50.25n
+.control
+op
+.endc
+.include ../../benches/meas/bias_mm.ctl
+.end
