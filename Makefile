@@ -4,11 +4,13 @@
 #   make test     the project's own tests (measurement code against known answers)
 #   make signoff  the sign-off run on every configuration in signoff/ (as CI does)
 #   make blocks   the block benches at typical (while designing)
+#   make layout   the drawn core, build/gds/tomeli_core.gds (layout/tomeli_core.py, klayout.db)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := bias inswitch gm dac integ comp
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: main test signoff blocks
+.PHONY: main test signoff blocks layout
 main:
 	$(SIGNOFF) sim signoff/tomeli.toml conv --corner tt --at iload=1e-4
 
@@ -20,3 +22,6 @@ signoff:
 
 blocks:
 	@set -e; for b in $(BLOCKS); do echo "== $$b"; benches/block/run.sh $$b; done
+
+layout:
+	$(PYTHON_EXE) layout/tomeli_core.py build/gds/tomeli_core.gds

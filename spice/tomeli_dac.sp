@@ -1,78 +1,29 @@
-* tomeli_dac: 6-bit trim DAC of the Tomeli charge meter (IHP SG13G2, sg13_lv MOS)
-* What it does: trims the integrator's zero-input residual. It sources a fixed 32 LSB into OUT
-* and sinks code x LSB from OUT through binary-weighted NMOS unit sinks, so the net current into
-* OUT is (32 - code) x LSB: code 32 gives zero, code 0 gives +32 LSB, code 63 gives -31 LSB.
-* LSB = IGM / 48 (1.04 nA at 50 nA), derived from the Gm's own reference diode so that it follows
-* the Gm's tail current (LSB = Gm x 0.26 mV).
-*
-* Ports, in order: VDD VSS OUT D0 D1 D2 D3 D4 D5 IREF
-*   OUT    integrator node VINT, 0.30 .. 0.75 V
-*   D0..D5 static logic inputs at VDD level (D0 = 1 LSB .. D5 = 32 LSB), gate loads only
-*   IREF   gate of the Gm's reference NMOS diode (W=1u L=8u, IGM = 50 nA from the bias tree);
-*          only gates connect to it (MA and two bias stacks); their gate current is 13 pA at tt
-* Bias in: none but IREF (no current drawn). Bias out: none. No self-biased loop: every current
-* follows from IREF through MA -> PA -> {PB -> NB -> VBN -> NC -> P2 -> source, PC, PD}, and the
-* PMOS cascode bias from IREF directly.
-*
-* Switching: series T-switch below each bit's cascode (two NMOS on D, midpoint pulled to VDD by a
-* PMOS on D when off). Gate switching cannot turn a weak-inversion sink off (VGS = 0 keeps ~1/30 of
-* its current) and a plain switch at VGS = 0 leaks ~1 pA per bit; the T-switch's upper device sees
-* VGS = -0.5 V. The sink gates stay on VBN (no 30 um^2 gates to recharge on a code change), and the
-* D inputs drive the switches directly.
-*
-* Budgets met at tt (architecture sections 3 and 5, R5, R12): LSB 1.015 nA (target 1.04, -2.4 %,
-* see gate current below); LSB(60 nA)/LSB(40 nA) = 1.496; rout >= 8.1 Gohm (target 3) at OUT
-* 0.30 .. 0.75 V over codes 0 31 32 33 63; static supply 55 nA (budget 70 nA); off-bit leakage
-* 0.13 pA at code 0 (0.53 pA at 70 C); unit sinks 30 um^2, separate instances, weak inversion
-* (8.7 nA per square); gate area 2,610 um^2 in all (sinks 1,890; NB, NC and VM units 270; PMOS
-* 300; MA 48; cascodes, switches and bias stacks about 100).
-*
-* tt results (schematic; bench benches/block/dac.sp, run by
-*   benches/block/run.sh dac   at tt, 1.2 V, 27 C):
-*   lsb_na 1.015, i_code0_na 32.21, i_code31_na 0.935, i_code32_na -0.084, i_code33_na -1.098,
-*   i_code63_na -31.73, dnl_31_32_lsb 0.004 (systematic), single bits against code 0
-*   0.990 .. 31.82 LSB (0.6 % short: off units sit in triode and draw more gate current on VBN),
-*   rout_gohm 8.12 (code 63), ioff_pa 0.13, lsb_ratio_60_40 1.496, idd_ua 0.055 (transient).
-* Spot runs of the same bench (not sign-off): ss 0 C 1.08 V and ss 70 C 1.08 V and ff 0 C 1.32 V
-* keep code 32 within 0.15 LSB of zero and rout >= 4.8 Gohm; ff 70 C gives rout 2.93 .. 2.99 Gohm
-* (under 3), LSB ratio 1.443, off leakage 3.2 pA.
-*
-* Gate current: the long unit channels (L = 60 um) hold enough inversion charge that the model's
-* gate current on VBN (about 0.1 nA at tt) takes a few % of PB's 4 LSB; the LSB reads low by that
-* fraction. The source is copied from VBN (NC) so that code 32 stays at zero regardless.
-*
-* Wire loads (estimated, 0.2 fF/um times a guessed route): 60 fF on VBN (300 um through the unit
-* array), below as CWB; the 30 fF of OUT's route (150 um) is the front end's VINT estimate in
-* tomeli_afe. Against the 2 pF integrator and the pF of gate on VBN both are small for a static
-* block.
-*
-* Mismatch (estimate, Pelgrom, not simulated): unit sigma(I)/I = sigma(VT) gm/ID =
-* (3.9 mV um / sqrt(30 um^2)) / (n UT = 35 mV) = 2.0 %; 31 -> 32 carry sigma = 2.0 % sqrt(63)
-* = 0.16 LSB, 3 sigma = 0.49 LSB (R12 limit 0.5).
-*
-* Unit sink: six series W=0.5u L=10u NMOS (W/L = 1/120, gate area 30 um^2). At 1.04 nA that is
-* 8.7 nA per square, weak inversion (gm/ID = 10 needs 5.5 uA per square), with VGS about 0.16 V
-* at tt. Series devices on one gate act as one long device in weak inversion.
+* Trim DAC, six bits (tomeli_dac)
+
+* unit sink: six series W=0.75u L=10u on one gate, W/L = 1/80, 45 um2: 0.5 LSB at 3 sigma on
+* the carry needs more than 30 um2 at 0 C (doc/attempts/dac_dnl-1.md); 13 nA per square at 1.1 nA,
+* weak inversion; series gates in weak inversion act as one long device
 .subckt tomeli_dac_unit D G S
-xs0 D  G n1 S sg13_lv_nmos w=0.5u l=10u
-xs1 n1 G n2 S sg13_lv_nmos w=0.5u l=10u
-xs2 n2 G n3 S sg13_lv_nmos w=0.5u l=10u
-xs3 n3 G n4 S sg13_lv_nmos w=0.5u l=10u
-xs4 n4 G n5 S sg13_lv_nmos w=0.5u l=10u
-xs5 n5 G S  S sg13_lv_nmos w=0.5u l=10u
+xs0 D  G n1 S sg13_lv_nmos w=0.75u l=10u
+xs1 n1 G n2 S sg13_lv_nmos w=0.75u l=10u
+xs2 n2 G n3 S sg13_lv_nmos w=0.75u l=10u
+xs3 n3 G n4 S sg13_lv_nmos w=0.75u l=10u
+xs4 n4 G n5 S sg13_lv_nmos w=0.75u l=10u
+xs5 n5 G S  S sg13_lv_nmos w=0.75u l=10u
 .ends tomeli_dac_unit
 
 .subckt tomeli_dac VDD VSS OUT D0 D1 D2 D3 D4 D5 IREF
 *
 * ---- reference: IREF -> 8 LSB -> PMOS diode VBP ----
-* MA: six series copies of the reference diode's own device (W=1u L=8u), so W/L = 1/48 of
-* the diode: 50 nA / 6 = 8.33 nA = 8 LSB by geometry alone; only gates on IREF
-xma1 vbp IREF ma1 VSS sg13_lv_nmos w=1u l=8u
-xma2 ma1 IREF ma2 VSS sg13_lv_nmos w=1u l=8u
-xma3 ma2 IREF ma3 VSS sg13_lv_nmos w=1u l=8u
-xma4 ma3 IREF ma4 VSS sg13_lv_nmos w=1u l=8u
-xma5 ma4 IREF ma5 VSS sg13_lv_nmos w=1u l=8u
-xma6 ma5 IREF VSS VSS sg13_lv_nmos w=1u l=8u
+* MA: six series copies of the reference diode's L=8u, widened 10 % (W=1.1u): 50 nA x 1.1 / 6
+* = 9.2 nA = 8 LSB of 1.15 nA, so that the LSB, low by the units' gate current and more so at
+* ss, reaches 0.258 mV x Gm at every corner; only gates on IREF
+xma1 vbp IREF ma1 VSS sg13_lv_nmos w=1.1u l=8u
+xma2 ma1 IREF ma2 VSS sg13_lv_nmos w=1.1u l=8u
+xma3 ma2 IREF ma3 VSS sg13_lv_nmos w=1.1u l=8u
+xma4 ma3 IREF ma4 VSS sg13_lv_nmos w=1.1u l=8u
+xma5 ma4 IREF ma5 VSS sg13_lv_nmos w=1.1u l=8u
+xma6 ma5 IREF VSS VSS sg13_lv_nmos w=1.1u l=8u
 * PA: PMOS diode at 8 LSB, W=1u L=10u (83 nA per square: weak inversion, PMOS gm/ID = 10 needs
 * 1.5 uA per square); it sets the LSB scale only, so its 10 um^2 need not match anything
 xpa vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
@@ -91,9 +42,9 @@ xnb3 vbn vbn VSS tomeli_dac_unit
 *
 * ---- fixed source: 32 LSB into OUT, taken from VBN itself ----
 * NC: four unit sinks on VBN at the sinks' own drain level (cascode m=4 on VCN), so the source
-* is 8 x NC = 32 units as VBN sets them: the gate current of the units on VBN (0.3 nA at tt,
+* is 8 x NC = 32 units as VBN sets them: the gate current of the units on VBN (tenths of a nA,
 * from their long channels) and any MA or PB error move source and sinks alike, and code 32
-* stays at zero. Costs 4.2 nA and 120 um^2.
+* stays at zero. Costs 4.4 nA and 180 um2.
 xnc0 xnc vbn VSS tomeli_dac_unit
 xnc1 xnc vbn VSS tomeli_dac_unit
 xnc2 xnc vbn VSS tomeli_dac_unit
@@ -119,7 +70,7 @@ xcp OUT vcp z VDD sg13_lv_pmos w=0.15u l=2u m=32
 * ---- NMOS cascode bias VCN: replica cascode on a PTAT level VM of about 5 UT ----
 * VM must keep the sinks saturated (> 4 UT) at every corner yet leave the cascodes 0.15 V at
 * OUT = 0.3 V; a VT-tracking level cannot do both (unit VGS spans 0.15 to 0.26 V over corners),
-* so VM comes from a self-cascode: bottom = one unit (S1 = 1/120), top W=5u L=10u (S2 = 1/2), both
+* so VM comes from a self-cascode: bottom = one unit (S1 = 1/80), top W=7.5u L=10u (S2 = 3/4), both
 * in L=10u segments (same VT); the replica's current I2 also flows in the bottom device, so in weak
 * inversion VM = UT ln(1 + (S2/S1)(1 + I2/I1)) = UT ln(121), about 5 UT
 * PC, PD: W/L = 0.5u/40u, 1/8 of PA's: about 1.2 LSB each (narrow-width); bias only
@@ -135,7 +86,7 @@ xpd4 pd3 vbp VDD VDD sg13_lv_pmos w=0.5u l=10u
 * sources (the sinks' drains) sit at VM
 xcn vcn vcn vm VSS sg13_lv_nmos w=0.15u l=4u
 * self-cascode top (I1) and bottom (I1 + I2)
-xvt gn gn vm VSS sg13_lv_nmos w=5u l=10u
+xvt gn gn vm VSS sg13_lv_nmos w=7.5u l=10u
 xvb vm gn VSS tomeli_dac_unit
 *
 * ---- PMOS cascode bias VCP: replica cascode on ZR = VDD - about 5 UT (same scheme) ----
@@ -164,6 +115,8 @@ xpz4 pz3 gp pz4 VDD sg13_lv_pmos w=0.15u l=10u
 xpz5 pz4 gp VDD VDD sg13_lv_pmos w=0.15u l=10u
 *
 * ---- binary-weighted sinks ----
+* T-switch below each cascode: off, its midpoint is pulled to VDD, so the upper device sees
+* VGS = -0.5 V (a plain switch at VGS = 0 leaks about 1 pA); the sink gates stay on VBN
 * bit 0: 1 unit sink (separate instances), T-switch, cascode m=1
 xu0_00 x0 vbn VSS tomeli_dac_unit
 xs0a m0 D0 x0 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -257,6 +210,4 @@ xs5a m5 D5 x5 VSS sg13_lv_nmos w=0.15u l=0.13u
 xs5b y5 D5 m5 VSS sg13_lv_nmos w=0.15u l=0.13u
 xs5p m5 D5 VDD VDD sg13_lv_pmos w=0.15u l=1u
 xc5 OUT vcn y5 VSS sg13_lv_nmos w=0.15u l=4u m=32
-* ---- estimated wire load ----
-CWB vbn VSS 60f
 .ends tomeli_dac

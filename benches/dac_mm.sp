@@ -1,0 +1,35 @@
+dac_mm: trim DAC steps, bit weights and carry DNL, one operating point per code
+* tomeli_dac alone. OUT held by a source at 0.52 V, mid-ramp at tt (the mean of the static
+* VRST 0.37 V and VREF 0.67 V). IREF from a kit NMOS diode W=1u L=8u (as the Gm's reference
+* XMR) fed 50 nA by a source behind 1 Gohm. The code comes through kit inverters (sg13g2_inv_1)
+* from the sources vw1..vw32 (the complements of the bits), which the measurement alters
+* between operating points (benches/meas/dac_mm.ctl).
+.csparam vsupply={vdd}
+.include $ROOT/spice/tomeli_dac.sp
+vdd  vdd 0 {vdd}
+ig   0 igs 50n
+rg   igs 0 1g
+vmg  igs iref 0
+xref iref iref 0 0 sg13_lv_nmos w=1u l=8u
+vout out 0 0.52
+vw1  s0 0 0
+vw2  s1 0 0
+vw4  s2 0 0
+vw8  s3 0 0
+vw16 s4 0 0
+vw32 s5 0 0
+xi0  d0 s0 vdd 0 sg13g2_inv_1
+xi1  d1 s1 vdd 0 sg13g2_inv_1
+xi2  d2 s2 vdd 0 sg13g2_inv_1
+xi3  d3 s3 vdd 0 sg13g2_inv_1
+xi4  d4 s4 vdd 0 sg13g2_inv_1
+xi5  d5 s5 vdd 0 sg13g2_inv_1
+xdac vdd 0 out d0 d1 d2 d3 d4 d5 iref tomeli_dac
+.save i(vout)
+.control
+* nA currents, pA differences: abstol well below its 1 pA default
+* direct Newton never converges on this DAC: straight to gmin stepping
+option abstol=1e-14 noopiter
+.endc
+.include $ROOT/benches/meas/dac_mm.ctl
+.end

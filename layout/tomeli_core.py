@@ -1,0 +1,84 @@
+# Transconductor core (tomeli_core)
+import itertools
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dac  # noqa: E402
+import kit  # noqa: E402
+
+BUS = 800           # metal5 bus pitch between the halves, nm
+EDGE = 1000         # a half's edge to the nearest bus
+CLEAR = 800         # least x between a riser and another net's riser or via
+# top-level net: the pins that it joins, as (half, pin)
+JOIN = {"VDD": [("d", "VDD"), ("g", "VDD")], "VSS": [("d", "VSS"), ("g", "VSS")],
+        "OUT": [("d", "OUT"), ("g", "OUT")], "IGM": [("d", "IREF"), ("g", "IGM")]}
+
+
+def build(ly):
+    top = ly.create_cell("tomeli_core")
+    d = dac.build(ly)
+    db_ = d.bbox()
+    halves = {"d": (d, db.Trans(0, 0))}
+    if os.path.exists(os.path.join(os.path.dirname(os.path.abspath(__file__)), "gm.py")):
+        import gm
+        g = gm.draw(ly)
+        gb = g.bbox()
+        # mirrored above the DAC: both halves' pins (their top edges) face the gap between
+        # them, where metal4 risers and metal5 buses join them
+        y0 = db_.top + 2 * EDGE + (len(JOIN) - 1) * BUS
+        halves["g"] = (g, db.Trans(db.Trans.M0, db_.left - gb.left, y0 + gb.top))
+    for c, t in halves.values():
+        top.insert(db.CellInstArray(c.cell_index(), t))
+    where = {}
+    for h, (c, t) in halves.items():
+        for n, (m, b) in kit.pins(c).items():
+            where[(h, n)] = (m, b.transformed(t))
+    joins = {net: [where[e] for e in ends if e in where] for net, ends in JOIN.items()}
+    joins = {net: got for net, got in joins.items() if len(got) > 1}
+    order = _order(joins, db_.top)
+    done = set()
+    for net, ends in JOIN.items():
+        done.update(e for e in ends if e in where and net in joins)
+    for k, net in enumerate(order):
+        yb = db_.top + EDGE + k * BUS
+        xs = []
+        for m, b in joins[net]:
+            cx, cy = b.center().x, b.center().y
+            kit.stack(top, cx, cy, m, "metal4")
+            kit.wire(top, "metal4", cx, cy, cx, yb, 300)
+            kit.stack(top, cx, yb, "metal4", "metal5")
+            xs.append(cx)
+        kit.wire(top, "metal5", min(xs), yb, max(xs), yb, 400)
+        kit.pin(top, "metal5", min(xs) - 200, yb - 200, min(xs) + 600, yb + 200, net)
+    # the other ports: a label over the half's own pin
+    for (h, n), (m, b) in where.items():
+        if (h, n) not in done:
+            kit.pin(top, m, b.left, b.bottom, b.right, b.top, n)
+    return top
+
+
+def _order(joins, ymid):
+    """Bus order (from the DAC up) in which no riser passes near another net's riser or via."""
+    for order in itertools.permutations(joins):
+        yb = {n: ymid + EDGE + k * BUS for k, n in enumerate(order)}
+        seg = [(n, b.center().x, min(b.center().y, yb[n]), max(b.center().y, yb[n]))
+               for n in order for m, b in joins[n]]
+        if all(abs(xa - xb) >= CLEAR or ya2 < yb1 - CLEAR or yb2 < ya1 - CLEAR
+               for (na, xa, ya1, ya2), (nb, xb, yb1, yb2) in itertools.combinations(seg, 2)
+               if na != nb):
+            return order
+    raise RuntimeError("no bus order keeps the risers apart")
+
+
+if __name__ == "__main__":
+    ly = kit.new_layout()
+    c = build(ly)
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tomeli_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+    b = c.bbox()
+    print(f"tomeli_core {b.width() / 1000:.1f} x {b.height() / 1000:.1f} um = "
+          f"{b.width() * b.height() / 1e6:.0f} um2")

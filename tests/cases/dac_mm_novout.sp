@@ -1,0 +1,20 @@
+dac_mm measurement, no source on OUT
+* expect fail
+* OUT sits on a resistor, not on a source named vout: the measurement must stop with an error.
+.csparam vsupply=1.2
+rout out 0 1meg
+isrc 0 out 32n
+vw1 s0 0 0
+vw2 s1 0 0
+vw4 s2 0 0
+vw8 s3 0 0
+vw16 s4 0 0
+vw32 s5 0 0
+b0 out 0 i = 1n * (1 - v(s0) / 1.2)
+b1 out 0 i = 2n * (1 - v(s1) / 1.2)
+b2 out 0 i = 4n * (1 - v(s2) / 1.2)
+b3 out 0 i = 8n * (1 - v(s3) / 1.2)
+b4 out 0 i = 16n * (1 - v(s4) / 1.2)
+b5 out 0 i = 32n * (1 - v(s5) / 1.2)
+.include ../../benches/meas/dac_mm.ctl
+.end

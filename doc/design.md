@@ -7,16 +7,526 @@ devices; what used to stand in their headers is here.
 
 ## tomeli_bias
 
+The bias mirror tree: the bench's 100 nA IBIAS into an NMOS reference, one 50 nA copy for each
+block. Every current is a copy of IBIAS, so there is no self-biased loop and nothing needs a
+start-up.
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | bias in | 100 nA from the bench (a source behind 1 Gohm) into the NMOS reference; the node sits at 0.24 to 0.34 V |
+| ILVL | out | 50 nA sink (NMOS), pulled out of tomeli_integ's PMOS diode; works above about 0.3 V (sits at 0.64 to 1.03 V) |
+| IGM | out | 50 nA source (PMOS) into tomeli_gm's reference NMOS diode; works below about VDD - 0.3 V (sits at 0.15 to 0.27 V) |
+| ICMP | out | 50 nA source (PMOS) into tomeli_comp's NMOS diode |
+
+How it works: self-cascode mirrors. Each unit is a long bottom device (NMOS 2u x 80u as eight
+series 2u/10u, PMOS 2u x 40u as four series 2u/10u) under a wide 1 um cascode on the same gate
+line; the cascode's lower VGS leaves the unit 0.18 to 0.28 V of VDS at every corner, the same in
+reference and copies. The NMOS reference is two units at 100 nA under a cascode of twice the
+width (gate line IBIAS); ILVL and an inner copy hang on it; the inner copy feeds the PMOS
+reference (gate line PD, one VSG below VDD), from which IGM and ICMP are copied. The units sit at
+gm/ID of about 16 /V: longer units match better but draw gate current from their gate line
+(doc/notes/bias-copies.md). Each unit is a separate instance (its own mismatch draw).
+
+Current: IBIAS 100 nA plus the inner branch 50 nA = 150 nA in the tree (block bench: 151.3 nA);
+the three outputs (150 nA) are drawn in the blocks they feed. Budget 0.30 uA.
+
+Results at tt, 1.2 V, 27 C, schematic, block bench benches/block/bias.sp (`benches/block/run.sh
+bias`): IGM 50.23 nA, ICMP 50.23 nA, ILVL 50.45 nA, IBIAS node 0.295 V, tree current 151.3 nA.
+
+Copies against IBIAS/2 in the loads they see in the front end (IGM and ICMP into 1u/8u NMOS diodes,
+ILVL out of a 1u/4u PMOS diode), mean +- 3 sigma over 30 fixed-seed samples, schematic:
+`signoff sim signoff/tomeli.toml bias_mm --corner tt,slow,fast --samples 30` (rows
+bias_copies_igm, _icmp, _ilvl: within +-2%).
+
+| copy | tt | slow | fast | status |
+|---|---|---|---|---|
+| IGM (%) | -2.47 / +2.15 | -2.36 / +2.61 | -2.70 / +1.38 | missed (pending, three attempts) |
+| ICMP (%) | -2.64 / +2.37 | -2.55 / +2.84 | -2.87 / +1.60 | missed (pending, three attempts) |
+| ILVL (%) | -1.57 / +1.45 | -1.64 / +1.62 | -1.41 / +1.27 | met |
+| systematic IGM / ILVL, no mismatch (%) | -0.44 / -0.01 | -0.18 / +0.03 | -0.90 / -0.03 | |
+
+The first cut (4u/10u units under stacked diode cascodes) gave 3 sigma of 6 to 9% and +3% at
+fast (doc/attempts/bias_copies-1.md); the attempts are in doc/attempts/bias_copies-*.md.
+
+Area (estimate): gate area about 990 um2 (NMOS units 640, PMOS units 240, cascodes 110), about
+1,800 um2 with spacing; outside the drawn core.
+
+Estimated wire loads: 20 fF on IBIAS (about 100 um from the macro's edge at 0.2 fF/um), 10 fF on
+each of IGM, ICMP and ILVL (about 50 um between blocks), 5 fF on the PMOS gate line.
+
 ## tomeli_inswitch
+
+Input-shorting switches of the transconductor (spice/tomeli_inswitch.sp), with the INP dummies.
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | the shunt's two ends, within 50 mV of VDD; they drive only MOS gates behind the switches (tomeli_gm's followers), so no DC flows through a switch |
+| SHORT | in | 0 = metering (GN from INN), 1 = calibration (GN from INP: inputs shorted); a local inverter makes its complement |
+| GP, GN | out | to tomeli_gm INP, INM |
+
+PMOS switches, since the inputs sit at VDD: with the gate at 0 V, VSG is the whole supply less
+the input drop. An always-on dummy from INP to GP and an always-off dummy on GP give both
+inputs the same switch resistance, junctions and gate coupling in both modes. W/L = 1u/0.5u:
+L = 0.5u for a small off current; the node behind is a follower's gate, so Ron times its
+capacitance stays under 1 ns. No static current (leakage only).
+
+Results, schematic, block bench benches/block/inswitch.sp (tt: `benches/block/run.sh inswitch`;
+the other rows: the same deck with the kit's mos_ss or mos_ff models, the temperature and VDD
+stated, INN and the GN source moved with VDD, plain ngspice; leakage = current into GN with GN
+at INN and 50 mV across the off switch):
+
+| condition | Ron (kohm) | leakage into GN (pA) | GN - INP with SHORT = 1 |
+|---|---|---|---|
+| tt, 27 C, 1.2 V | 7.16 | 14.8 (8.9 at 70 C) | 0 |
+| ss, 0 C, 1.08 V | 8.25 | 3.3 | 0 |
+| ff, 70 C, 1.08 V | 8.09 | 88.7 | 0 |
+| ff, 70 C, 1.32 V | 6.61 | 35.6 | 0 |
+| ff, 0 C, 1.32 V | 5.72 | 62.2 | 0 |
+
+Targets: Ron <= 50 kohm at ss (met: 8.25 kohm); leakage <= 10 pA at 70 C: met at tt (8.9 pA),
+missed at ff (35.6 pA at 1.32 V, 88.7 pA at 1.08 V; at ff, 70 C, 1.08 V the off switch XS2
+carries 132 pA below threshold and the on switch's gate tunnelling takes 43 pA back). Its
+effect: 89 pA through 8 kohm moves GN by 0.7 uV, 3 pA at the Gm's output. At 27 C the leakage
+is mostly the on switch's gate tunnelling.
 
 ## tomeli_gm
 
+Symmetric transconductor with a Krummenacher-linearised NMOS pair in strong inversion (R1),
+spice/tomeli_gm.sp.
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INM | in | gates of the input followers (from tomeli_inswitch GP, GN), 0 to 50 mV below VDD |
+| OUT | out | current into the integrator node VINT (0.30 to 0.75 V), cascoded on both sides |
+| IGM | bias in | 50 nA sourced by tomeli_bias into the reference diode XMR; its gate is also the DAC's reference (R5) |
+
+Sign: the current into OUT rises when V(INP) > V(INM).
+
+How it works: NMOS source followers (4u/40u, weak inversion, 28 nA each) shift both inputs down
+by about 0.3 V, so the pair's drains keep one PMOS VSG under VDD. The pair XMP/XMN (1u/40u, 112 nA
+a side) is degenerated by the triode pair XKP/XKN (0.85u/40u, gate on its own side's input, from
+its own side's source to the common tail). PMOS diode loads (6u/30u, two chains of four 3u/7.5u);
+the P side is copied K = 5 times straight to OUT (sourcing), the N side K times into an NMOS
+low-voltage cascode mirror (8u/40u) that sinks from OUT. The PMOS copies (3u/15u, two 3u/7.5u in
+series) are the loads' own units, so K is exact, and separate instances, so that each draws its
+own mismatch. Cascode gates VCP and VCN come from replica stacks at 25 nA fed from IGM. Devices
+longer than 10 um are series stacks of devices of at most 10 um.
+
+Design equation: Gm = K * I_tail/2 * gm_eff, with gm_eff of one degenerated side about
+gm/ID * I / (1 + gm/gds(triode)); K = 5 and I_tail = 225 nA give K*I_tail = 1.1 uA and
+Gm = 3.97 uS at tt. The triode width sets Gm and, at W/L(triode) about W/L(pair)/1.2, the
+compression at 50 mV.
+
+Operating point, schematic, tt (1.2 V, 27 C), block bench benches/block/gm.sp
+(`benches/block/run.sh gm`: IGM 50 nA, inputs at VDD, OUT at 0.5 V); gm/ID of a stack is the
+whole stack's, from a copy of it held at its operating point and a 1 mV gate step:
+
+| device | W/L (um) | I (nA) | gm/ID (1/V) | region |
+|---|---|---|---|---|
+| reference XMR | 1/8 | 50.0 | 23.3 | weak |
+| tail unit XMT1 (of 4) | 1/8 | 55.1 | 22.9 | weak (DIBL: +10% on XMR) |
+| follower XFP | 4/40 | 27.9 | 26.3 | weak |
+| follower sink XFPS | 2/32 | 27.8 | 23.4 | weak |
+| pair XMP | 1/40 | 110.0 | 11.2 | strong (R1: 8 to 12) |
+| triode XKP | 0.85/40 | 110.1 | 5.5 | triode |
+| PMOS load XLP | 6/30 | 109.9 | 14.6 | moderate |
+| K copy XOP1 (of 5) | 3/15 | 109.3 | 14.5 | moderate |
+| PMOS cascode XCP1 | 4/1 | 546 | 22.2 | weak |
+| NMOS mirror XNM2 | 8/40 | 547 | 13.5 | moderate |
+| NMOS cascode XCN2 | 4/2 | 547 | 25.3 | weak |
+
+The same bench with other models, temperatures and supplies (the deck with mos_ss or mos_ff,
+.temp and vdd changed, plain ngspice): pair gm/ID 12.5 at ss 0 C 1.08 V, 9.7 at ff 70 C 1.32 V.
+
+Offset (F1, doc/notes/gm-offset-f1.md): every device whose error reaches the input was sized for
+it: follower sinks 64 um2 (weak inversion: their VT passes almost 1:1 to the input), followers
+160 um2, loads 180 um2 (their error gains K*gm/Gm, about 2), K copies 45 um2 each, NMOS mirror
+320 um2 (gain about 2 as well). An estimate (each device's VT shifted by 1 mV with alter, times
+the kit's Pelgrom sigma; a scratch calculation at tt, OUT 0.52 V, not a bench) gives 5.6 nA
+sigma at the output: the pair 2.6, follower sinks 2.5, NMOS mirror 2.4, loads 1.9, followers
+1.8, K copies 1.7 and triode pair 1.6 nA.
+
+Results, schematic: nominal figures from one run, sigma, 3 sigma and the drift range over 30
+fixed-seed mismatch samples (the core is inswitch + gm + dac with the DAC at code 32):
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| Gm (uS), gm bench | 3.974 | 4.021 | 3.664 | 4 +-15% |
+| gm50_dev_pct (%), gm bench | -0.94 | -1.23 | -0.62 | within +-2 (row +-10) |
+| zero-input current at OUT 0.5 V (nA), gm bench | -0.58 | -0.61 | -4.35 | |
+| core supply (uA), gm bench | 1.482 | 1.338 | 1.612 | Gm 1.70 |
+| ioff at OUT 0.52 V, code 32 (nA), core_mm | -0.63 | -0.65 | -4.60 | |
+| the same at the input (mV), core_mm | -0.16 | -0.16 | -1.26 | systematic 0.3 |
+| ioff sigma, 30 samples (nA), core_mm | 5.21 | 5.23 | 4.74 | |
+| ioff sigma at the input (mV), core_mm | 1.32 | 1.31 | 1.29 | 1 |
+| core_ioff: mean -/+ 3 sigma (nA) | -16.35 / +14.91 | -16.49 / +14.92 | -18.74 / +9.69 | within +-25 (met) |
+| core_reach: least margin_lsb | 19.3 | 18.9 | 19.7 | at least 2 (met) |
+| drift_na over 10 C, 30 samples | -0.44 .. +0.16 | -0.35 .. +0.21 | -1.84 .. -0.76 | 0.3 at the worst sample |
+
+The core_mm bench (benches/core_mm.sp, measurement benches/meas/core_mm.ctl, tests
+tests/cases/core_mm_*.sp) holds the core with SHORT high and OUT at 0.52 V, the mean of the
+static VRST (0.37 V) and VREF (0.67 V) at tt, with IGM 50 nA from a source behind 1 Gohm and the
+code through kit inverters. It prints ioff_na (current into OUT at code 32), gm_us (SHORT low, a
+50 uA load step through the 50 ohm shunt, 2.5 mV), ioff_mv = ioff_na / gm_us, lsb_na (code 32
+to 33), drift_na (ioff at the higher temperature less ioff at the lower, 10 C apart: up from
+the run's temperature, down from above 65 C, in the same run and mismatch draw) and margin_lsb =
+min(31 + (ioff - 0.3 nA)/LSB, 31 - (ioff - 0.3 nA)/LSB) with the sample's own LSB (R10).
+
+Commands: `signoff sim signoff/tomeli.toml gm --corner C --samples 30 -j 3` and
+`signoff sim signoff/tomeli.toml core_mm --corner C -j 3` (C = tt, slow, fast; the nominal
+figures with `--samples 0`). Gm block supply at tt (block bench): 1.43 uA plus the 50 nA IGM,
+1.48 uA against the 1.70 uA budget.
+
+Output resistance, block bench (OUT swept at balance; same decks as above): 0.42 Gohm (OUT 0.4
+to 0.5 V) and 0.53 Gohm (0.65 to 0.75 V) at tt; 0.46 / 0.18 Gohm at ss 0 C 1.08 V (the PMOS
+cascode runs out of room near 0.75 V at 1.08 V); 0.07 / 0.11 Gohm at ff 70 C 1.32 V, against a
+1 Gohm target: missed (doc/notes/gm-output-resistance.md, doc/notes/gm-fast-drift.md). At fast
+the NMOS mirror sits at VDS 0.18 V, at its saturation edge, and the cascodes of the kit's lv
+NMOS gain about 30: the fast corner's systematic offset (-1.26 mV at OUT 0.52 V) and its drift
+(-0.8 to -1.8 nA over 10 C, against 0.3 nA) both come from it; with OUT at the input branch's
+level (0.25 V) the offset is +0.4 nA and the drift -0.1 nA. More room for the mirror (a reset
+level of about 0.35 V at fast, F3) would cut both several times.
+
+Output compliance: the NMOS output needs about 0.30 V at ff 70 C (Q5 = 0.18 V plus the
+cascode's saturation), 0.33 V at tt and 0.37 V at ss 0 C; the PMOS output leaves VDD - 0.33 V.
+The static VRST at ff 70 C 1.08 V is 0.272 V (F3): the lowest part of that corner's ramp runs
+with the NMOS cascode in triode. Lowering the output's need further costs output resistance.
+
+Drawn: layout/gm.py draws tomeli_gmsw, this block with tomeli_inswitch, as one half of the
+core (layout/tomeli_core.py places it under the DAC, as wide as the DAC). Three rows of device
+arrays (kit.py), from the bottom: the PMOS loads at the ends of their row with the K copies of
+both sides interleaved between them (P N N P P N N P P N), the cascode bias mirror and the SHORT
+inverter's PMOS; the pair and triode pair in a common-centroid row, two 10 um units a column (P
+halves outside, N halves inside, dummies at the ends), the BR replica, the followers side by side
+and the NMOS mirror (input halves outside, output inside); the IGM mirror, the VCN replica, the
+SHORT inverter, the NMOS cascodes, the input switches (GP's dummies mirrored against GN's
+switches) and the PMOS cascodes. Pins on metal4 at the top edge. 74.9 x 57.9 um = 4,339 um2
+(`$PYTHON_EXE layout/gm.py`); DRC clean and LVS matched for the cell alone (a scratch
+configuration, kind analog, the three corners, with a netlist that wraps the two subcircuits:
+`signoff run CONFIG --only drc,lvs`) and for the whole core drawn by layout/tomeli_core.py (the
+same, cell tomeli_core with spice/tomeli_core.sp). Failed attempts:
+doc/notes/gm-layout-first-drc.md, doc/notes/gm-layout-compact.md.
+
+Extracted (the whole core drawn by layout/tomeli_core.py with this half, 75.2 x 163.9 um,
+extracted by signoff with capacitance, in a scratch configuration of kind analog that adds the
+gm and core_mm benches and the spice options of signoff/tomeli.toml: `signoff sim CONFIG gm
+--corner C`): Gm 3.973 / 4.021 / 3.665 uS, gm50_dev_pct -0.93 / -1.24 / -0.62 % and ioff -0.58 /
+-0.60 / -4.34 nA at tt / slow / fast. The previous drawing (69.4 x 72.4 um, four rows) gave Gm
+3.976 / 4.020 / 3.663 uS and gm50_dev_pct -0.99 / -1.22 / -0.58 %, and on core_mm over 30 samples
+(`signoff sim CONFIG core_mm --corner C -j 3`) ioff sigma 4.96 nA at tt and 4.74 nA at fast,
+mean -/+ 3 sigma -15.74 / +14.04 nA (tt) and -18.76 / +9.69 nA (fast). Slow was not run on the
+extracted core's samples.
+
 ## tomeli_dac
+
+Six-bit trim DAC for the integrator's zero-input residual. It sources a fixed 32 LSB into OUT
+and sinks code x LSB through binary-weighted NMOS unit sinks, so the net current into OUT is
+(32 - code) x LSB: code 32 gives zero, code 0 gives +32 LSB, code 63 gives -31 LSB. All its
+currents come from the gate of the Gm's reference diode (IREF), so the LSB follows the Gm's tail
+current (R5): LSB = IGM x 1.1 / 48 by geometry.
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| OUT | out | integrator node VINT, 0.30 to 0.75 V |
+| D0..D5 | in | static code at VDD level (D0 = 1 LSB .. D5 = 32 LSB), gate loads only |
+| IREF | bias in | gate of the Gm's reference NMOS diode (W=1u L=8u, IGM 50 nA); only gates connect to it |
+
+How it works. Reference: MA (six series W=1.1u L=8u on IREF, 9.2 nA) into the PMOS diode PA;
+PB (half of PA, cascoded) gives 4 LSB into NB, the diode of four unit sinks, whose gate VBN
+biases every unit. Source: NC (four units on VBN at the sinks' drain level) into the PMOS diode
+P2, copied eight times (32 LSB) through a PMOS cascode; taken from VBN, so that the units' gate
+current on VBN and any error of MA or PB move source and sinks alike
+(doc/notes/dac-gate-current.md).
+Sinks: 63 unit sinks (six series W=0.75u L=10u, 45 um2, weak inversion), separate instances,
+1 to 32 a bit, each bit through a T-switch (two NMOS on D, the midpoint pulled to VDD when off:
+the upper device sees VGS = -0.5 V) and an NMOS cascode. Cascode levels: self-cascodes in weak
+inversion, about 5 UT from each rail at any VT (doc/notes/dac-hot-fast-lsb.md,
+doc/notes/dac-self-cascode.md). No self-biased loop: every current follows from IREF.
+
+Budgets (architecture sections 3 and 5, R5, R12): LSB = Gm x 0.26 mV (1.04 nA at 4 uS); reach
+of 31 LSB at least 8 mV input-referred at every corner, so LSB >= 0.258 mV x Gm; DNL <= 0.5 LSB at
+3 sigma on the 31 -> 32 carry (unit gate area >= 30 um2 in weak inversion, separate instances);
+supply 0.07 uA.
+
+Nominal results, schematic, from the mismatch bench with no samples (benches/dac_mm.sp: the DAC
+alone, OUT held at 0.52 V, the mean of the static VRST 0.37 V and VREF 0.67 V; IREF from a kit
+NMOS diode W=1u L=8u fed 50 nA by a source behind 1 Gohm; the code through sg13g2_inv_1), run by
+`signoff sim signoff/tomeli.toml dac_mm --corner C`:
+
+| corner | lsb_na | bit0_na | bit5_na | dnl_31_32_lsb | dnl_worst_lsb | i_code0_na | i_code32_na | i_code63_na | reach 31 LSB / Gm |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 1.106 | 1.094 | 35.21 | 0.003 | 0.010 | 35.18 | -0.029 | -34.47 | 8.6 mV at 3.97 uS |
+| slow (ss, 1.08 V, 0 C) | 1.069 | 1.064 | 34.13 | -0.001 | 0.005 | 34.02 | -0.114 | -33.30 | 8.1 mV at 4.07 uS |
+| fast (ff, 1.32 V, 70 C) | 1.206 | 1.143 | 38.18 | 0.129 | 0.129 | 38.31 | 0.132 | -37.68 | 10.6 mV at 3.53 uS |
+
+The reach is 31 nominal LSB over the Gm of the gm bench at code 32 (schematic, `signoff sim
+signoff/tomeli.toml gm --corner C`, as run for tomeli_gm). At fast, bit 0 is 5 % short: its one
+unit sits in triode when off and draws more gate current on VBN than when on.
+
+Mismatch, schematic, 30 fixed-seed samples a corner, `signoff sim signoff/tomeli.toml dac_mm
+--corner C --samples 30 -j 3` (rows dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb in
+signoff/tomeli.toml):
+
+| corner | dnl_31_32_lsb min..max | sigma | dnl_worst_lsb max | monotonic | lsb_na min..max (sigma) | i_code32_na min..max |
+|---|---|---|---|---|---|---|
+| tt | -0.405..+0.194 | 0.136 | 0.405 | 1 in all | 1.018..1.203 (0.043) | -1.37..+1.85 |
+| slow | -0.454..+0.200 | 0.151 | 0.454 | 1 in all | 0.976..1.172 (0.046) | -1.53..+1.88 |
+| fast | -0.216..+0.319 | 0.117 | 0.319 | 1 in all | 1.130..1.292 (0.038) | -1.16..+1.90 |
+
+All four rows met at every corner (limits: dac_dnl +-0.5 LSB, dac_dnl_worst 0.5 LSB,
+dac_monotonic 1, dac_lsb 0.8 to 1.3 nA). The first units (30 um2) missed dac_dnl at slow
+(doc/attempts/dac_dnl-1.md); these are the units of 45 um2 (doc/attempts/dac_dnl-2.md). The
+LSB's spread (4 % sigma) is mostly the bench's reference diode (8 um2, as the Gm's XMR), which
+in the core moves the Gm's tail too. At fast the LSB reaches 1.29 nA, near the row's 1.3 nA.
+
+Output resistance, leakage and supply: the block bench benches/block/dac.sp (`benches/block/run.sh
+dac`, plain ngspice, tt models, OUT at 0.5 V, IGM 50 nA ideal), schematic:
+
+| figure | value | target |
+|---|---|---|
+| lsb_na, (I(0) - I(63)) / 63 | 1.126 | about 1.04 |
+| i_code31 / i_code32 / i_code33 (nA) | 1.029 / -0.101 / -1.226 | |
+| dnl_31_32_lsb, dnl_32_33_lsb (systematic) | 0.004, -0.001 | |
+| single bits against code 0 (LSB) | 0.990, 1.981, 3.964, 7.935, 15.89, 31.85 | |
+| rout, worst of codes 0 31 32 33 63 at OUT 0.30 .. 0.75 V | 8.04 Gohm (code 63) | 3 Gohm |
+| leakage of the six off bits at code 0 | 0.13 pA, 0.53 pA at 70 C | |
+| LSB at IGM 40 / 60 nA, ratio | 0.902 / 1.349 nA, 1.495 | 1.5 |
+| transient step 31 -> 32 through the inverters | 1.129 nA | |
+| supply at code 32 (transient) | 0.061 uA | 0.07 uA |
+
+The LSB here (ideal 50 nA into the diode, OUT 0.5 V) is 2 % above the mismatch bench's, whose
+1 Gohm beside IGM and OUT at 0.52 V take a little. Spot runs at other corners of this bench were
+not repeated for the present sizes (the first cut's: rout 2.93 Gohm at ff, 70 C).
+
+Sizes (gate area about 3,720 um2 in all): unit sinks 45 um2 each, 2,835 um2 for the 63 sinks,
+405 for NB, NC and the self-cascode's unit; PMOS 300; MA 53; the self-cascode's top 75;
+cascodes, switches and bias stacks about 100.
+
+Layout (layout/dac.py, cell tomeli_dac, built by `make layout` within tomeli_core): 75.2 x 95.8
+um = 7,203 um2, zero DRC errors and an LVS match in the kit's deck and Magic/netgen (`signoff run
+build/dac/dac.toml --only drc,lvs`, a scratch configuration of the DAC alone; extracted netlist
+not simulated). The 71 units on VBN (63 sinks, NB, NC) are one array of vertical diffusion
+columns under six shared poly bars, each bit's units in mirror pairs about the centre (bit 0's
+one unit next to it), a dummy column with its gate, ends and body on VSS at each side, substrate
+ties at both sides and in the centre; below it the NMOS cascodes and the switches; above it a band
+of everything 10 um long (PMOS sources, the bias stacks, each one column a segment joined in
+series) and a band of the PMOS cascodes and of the pull-ups, each over its switch; metal1
+stubs, metal2 tracks, metal3 spines; the ports on metal4 over a via at the top of their spines,
+at the top edge. About 1,300 um2 go to the routing channels. The plan's 5,000 um2 is not
+reached: with the 30 um2 units an earlier plan gave 6,380 um2, and the 45 um2 units widen the
+unit array from 57 to 75 um.
+
+The whole core (layout/tomeli_core.py: the DAC below, the Gm half of layout/gm.py mirrored above
+it so that both halves' pins face the gap between them, where metal4 risers and metal5 buses join
+the rails, OUT and IGM) measures 75.2 x 158.1 um = 11,891 um2 against the 10,000 um2 goal;
+`signoff run signoff/core.toml -j 3` gave zero DRC errors, an LVS match, 1,431 fF of extracted
+wiring, the planted layout fault caught by LVS, and on the extracted core (gm bench) Gm 3.973 /
+4.021 / 3.664 uS, gm50_dev_pct -0.93 / -1.23 / -0.60 % and ioff -0.58 / -0.60 / -4.34 nA at tt /
+slow / fast. Picture: doc/tomeli_core.png (`make layout`, then `$PYTHON_EXE layout/png.py
+build/gds/tomeli_core.gds doc/tomeli_core.png`).
 
 ## tomeli_core
 
+The drawn core: tomeli_inswitch, tomeli_gm and tomeli_dac.
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | the shunt's supply end and load end (within 50 mV of VDD) |
+| SHORT | in | 1 = inputs shorted for calibration |
+| D0..D5 | in | DAC code (D5 = MSB), static while metering |
+| OUT | out | current into the integrator node VINT |
+| IGM | bias in | 50 nA from tomeli_bias into the Gm's reference diode, whose gate is the DAC's reference, so the LSB follows the Gm's tail current (R5) |
+
+Net current into OUT at zero input: Gm*Vos + (32 - code)*LSB + leakage; the code rises, the
+residual falls.
+
 ## tomeli_integ
+
+Integrating capacitor, reset switch, reset level VRST (boosted while RST is high) and the
+comparator's threshold level VREF = VRST + dV from a branch of its own (R2, R6, R11).
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VINT | in/out | integrator node: Gm and DAC currents in, comparator gate out |
+| RST | in | reset, from tomeli_comp (50 to 100 ns pulses; held high during HOLD) |
+| ILVL | bias in | tomeli_bias sinks 50 nA out of this port (PMOS diode XP0) |
+| VREF | out | comparator threshold level, high impedance (a gate only) |
+
+How it works: VRST is the source of PMOS "level" units (gate and drain at VSS), whose output
+conductance is gm + gmb = ID/UT in weak inversion, so the level is set by the current per unit.
+Idle: one unit on 50 nA. While RST is high 74 more units are switched in at their drains, with
+their current from XPB, so the current per unit, and the level, stay about the same while the
+time constant with 2 pF falls to about 17 ns (R2). The VREF branch runs 100 nA through a 2.96 Mohm
+rppd on a 2-unit replica of the level, so dV = 100 nA x R and VREF follows the level over process
+and temperature. XPB's gate hangs on its own node behind a triode PMOS (about 2.5 Mohm) and a 200
+um2 MOS decap, so that its switching kick stays off ILVL and VREF (doc/notes/integ-boost-kick.md).
+
+Bias: ILVL 50 nA is the only reference. Static branches 0.20 uA with RST low (XP0 50 nA, VREF
+branch 100 nA, idle level 50 nA); the boost adds about 3.75 uA while RST is high.
+
+Results at tt, 1.2 V, 27 C, schematic, from the block bench benches/block/integ.sp
+(`benches/block/run.sh integ`, plain ngspice, the kit's tt models, step control chgtol=1e-16
+trtol=1 rshunt=1e12):
+
+| figure | value | target |
+|---|---|---|
+| static VRST | 0.3718 V | about 0.35 V |
+| VREF | 0.6691 V | |
+| dV = VREF - VRST | 0.2973 V | about 0.30 V |
+| VINT at switch opening less static VRST, 200 nA ramp | +1.06 mV | within 1 mV (just missed) |
+| the same, 20 nA ramp | -0.18 mV | within 1 mV |
+| boost current | 3.95 uA (3.75 boost + 0.2 static) | |
+| time constant with 2 pF | about 17 ns | at most 20 ns |
+| static supply (RST low, with ILVL) | 0.201 uA | |
+| average supply at a 3 us period | 0.306 uA | 0.25 uA with the boost (missed: level-current in signoff/pending) |
+
+Corners (same block bench, before the step-control options were set; MOS corner, temperature and
+supply as stated; res and cap as stated), schematic:
+
+| corner | VRST (V) | VREF (V) | dV (V) | VINT at opening, 200 nA / 20 nA (mV) |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V, res typ | 0.372 | 0.669 | 0.297 | +0.93 / -0.33 |
+| ss, 0 C, 1.08 V, res typ | 0.425 | 0.719 | 0.293 | +2.69 / +1.46 |
+| ff, 70 C, 1.32 V, res typ | 0.300 | 0.602 | 0.301 | +1.30 / -0.04 |
+| slow: ss, 0 C, 1.08 V, res and cap wcs | 0.425 | 0.748 | 0.322 (+8.4%) | |
+| fast: ff, 70 C, 1.32 V, res and cap bcs | 0.300 | 0.572 | 0.272 (-8.5%) | |
+
+dV follows the rppd (sheet +-10% at the corners, +170 ppm/K): over 0 to 70 C at tt it moves
++0.02 %/K, and the MOS corners move it by 1.3% or less, so the charge per pulse moves with the
+Gm's own temperature coefficient (R11). Open concerns: the level is one PMOS VSG and carries its
+VT spread, so VRST sits at 0.30 V at fast and 0.27 V at ff, 70 C, 1.08 V (F3, doc/crossings.md);
+after each reset the idle VRST dips by up to 110 mV and recovers in about 3 us, harmless while
+the switch is open (signoff/pending: vrst-dip).
+
+Area (estimate): 2 pF capacitor 1,330 um2, VREF decap 324 um2, rppd 2.96 Mohm about 3,900 um2
+with spacing (signoff/pending: integ-area), MOS about 400 um2.
 
 ## tomeli_comp
 
+Hysteresis comparator: fires when the integrator node VIN ramps up through VTH+ (about VREF),
+closes the integrator's reset switch through RST for a minimum width timed from ICMP, and emits one
+PULSE per firing; releases below VTH- = VTH+ - 30 mV, far above VRST + 40 mV (R6).
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VIN | in | integrator node VINT (2 pF), ramps up from VRST, 0.1 V/us at 1 mA load |
+| VREF | in | threshold level VRST + 0.30 V from a high-impedance branch; a gate only, decoupled here by 216 fF so the comparator's kick stays under 1 mV behind 1 Mohm |
+| ICMP | bias in | 50 nA sourced by the bias tree into the diode XMB; mirrored to the tail (x4), the stage-2 sink and the timer |
+| HOLD | in | from the calibration logic: while high, RST is high, PULSE low and the latch cleared |
+| RST | out | (fired, stretched to the minimum width) OR HOLD; drives the reset switch (W=4u L=0.13u) and the level-boost gate, about 40 fF |
+| PULSE | out | fired AND NOT HOLD (taken before the OR with HOLD); load: kit inverter sg13g2_inv_1 plus 50 fF |
+| kw | parameter | scales the estimated wire loads (1; 0 for an extracted netlist) |
+
+Signal path:
+
+| part | what |
+|---|---|
+| stage 1 | NMOS pair, VREF on the diode side, VIN on the mirror output o: while VIN is low the VREF device carries the tail at a fixed VGS, so neither the tail nor VREF is kicked (doc/notes/comp-idle-current.md) |
+| stage 2 | PMOS common source on o against a 50 nA sink: draws current only from the trip until the release |
+| hysteresis | the fired signal f switches a second VIN-side device (1.5 times XM1) into o: VTH- = VTH+ - n UT ln 2.5, about 30 mV (doc/notes/comp-hysteresis-margin.md) |
+| latch | qb = NOT(f OR (q AND x)), q = NOT qb; set by f, held while the timer node x is high; cleared while HOLD is high, so that no bench or power-up starts it metastable |
+| timer | x precharged while q is low, discharged by 50 nA while q is high: RST width C(x) dV / 50 nA, about 75 ns, independent of the ramp |
+| outputs | RST = NAND(qb, NOT HOLD); PULSE = NOR(qb, HOLD) |
+
+Bias: idle 250 nA (50 nA ICMP and the 200 nA tail); stage 2 only while fired.
+
+Block bench, tt, 1.2 V, 27 C, schematic: benches/block/comp.sp (`benches/block/run.sh comp`, plain
+ngspice, the kit's tt models, step control chgtol=1e-16 trtol=1 rshunt=1e12; reset loop on a
+200 nA ramp into 2 pF with VREF 0.65 V behind 1 Mohm and VRST 0.35 V; a second instance on a
+4 mV/us ramp for the static thresholds):
+
+| figure | value | target |
+|---|---|---|
+| delay, VIN at static VTH+ to RST at VDD/2, 0.1 V/us | 45.4 ns | at most 60 ns at tt |
+| RST width in the reset loop | 73.8 ns | 50 to 100 ns; 5 level time constants (about 85 ns) not met: signoff/pending vopen-r2 |
+| dead time (delay + width) | 119.2 ns | at most 120 ns at tt |
+| static VTH+ | 0.6480 V (VREF - 2.0 mV) | |
+| static VTH- | 0.6175 V; hysteresis 30.4 mV | 15 to 60 mV |
+| VTH- - VRST | 267.5 mV | at least 40 mV + 4 sigma (R6) |
+| average supply at a 3.02 us period, with ICMP | 0.356 uA | 0.45 uA |
+| VREF kick behind 1 Mohm | 0.43 mV p-p | under 1 mV |
+| HOLD toggling with VIN low | 0 PULSE edges, 9 RST edges (RST follows HOLD) | |
+| power-up with VIN low and HOLD low | RST and PULSE settle low | |
+
+Whole front end, schematic: the comp bench (benches/comp.sp, `signoff sim signoff/tomeli.toml comp
+--corner C`; row comp_delay): tomeli_afe at 1 mA load with the DAC code from the calibration search
+at the corner, delay on the second ramp from VINT crossing its own static VTH+ (the front end's
+VREF plus the slow-ramp comparator's VTH+ - VREF) to RST at VDD/2; a second bias tree, integrator
+and comparator on VREF + a 5 mV/us ramp (-90 mV, up to +50 mV, down to -80 mV) for the static
+thresholds. The delay carries about +-5 ns of numerical scatter (doc/notes/comp-bench-vref-settling.md).
+
+| corner | delay (ns) | static VTH+ (V) | static VTH- (V) | hysteresis (mV) | target |
+|---|---|---|---|---|---|
+| tt | 37.1 | 0.6706 | 0.6393 | 31.3 | 60 ns at tt |
+| slow (ss, 0 C, 1.08 V) | 48.6 | 0.7473 | 0.7187 | 28.6 | 100 ns every corner |
+| fast (ff, 70 C, 1.32 V) | 31.6 | 0.5743 | 0.5400 | 34.2 | 100 ns every corner |
+
+Run time of the bench: 63 / 53 / 56 s at tt / slow / fast before the calibration search was added
+(was 4 min 52 s at tt); 1 min 28 s to 1 min 49 s with it, three corners at once on a shared
+machine.
+
+Mismatch, schematic: the comp_mm bench (benches/comp_mm.sp: bias tree, integrator with RST low for
+VREF and the static VRST, comparator on VREF + a 5 mV/us ramp from -120 mV up to +80 mV and down to
+-100 mV; `signoff sim signoff/tomeli.toml comp_mm --corner C --samples 30`; rows comp_release and
+comp_hyst), 30 fixed-seed samples:
+
+| corner | VTH+ - VREF mean / sigma (mV) | hysteresis min..max (mV) | VTH- - static VRST min..max (mV) |
+|---|---|---|---|
+| tt | +0.3 / 11.8 | 23.7..36.1 | 243..302 |
+| slow | -1.1 / 12.6 | 21.3..33.9 | 265..330 |
+| fast | +1.5 / 11.2 | 27.2..39.8 | 219..272 |
+
+Rows: comp_hyst (15 to 60 mV) and comp_release (at least 40 mV, R6: the level's rise, the switch
+drop and 4 sigma of 12.6 mV are about 100 mV) are met at every corner. The VTH+ sigma, 11 to 13 mV
+(about 4% of the swing), replaces the Pelgrom estimate of 13 mV; the error model is to read
+vth_hi from this bench.
+
+Supply stretch (row isupply_stretch, 2.0 uA against 2.37 uA): what the comparator could give up.
+Its average is 0.356 uA at 1 mA load: ICMP 50 nA, tail 200 nA, and the stage-2 sink and timer
+(50 nA each, on only while fired: about 3 nA on average, nothing to give). Scratch runs with the
+tail at 3 or 2 units (XMT m=3, m=2), schematic: block bench at tt (`benches/block/comp.sp` with
+the kit's tt models), comp bench (benches/comp.sp, plain ngspice with the sign-off's options and
+the corner's models), comp_mm at slow over the sign-off's 30 seeds:
+
+| tail | average supply, block bench tt | delay block bench tt | dead time tt | comp bench delay tt / slow / fast | comp_mm slow: hysteresis, VTH- - VRST |
+|---|---|---|---|---|---|
+| 200 nA (netlist) | 0.356 uA | 45.4 ns | 119.2 ns | 37.1 / 48.6 / 31.6 ns | 21.3..33.9 mV, 265..330 mV |
+| 150 nA | 0.302 uA | 50.5 ns | 123.5 ns | 49.6 / 55.3 / - ns | |
+| 100 nA | 0.249 uA | 63.1 ns | 135.0 ns | 58.5 / 67.0 / 47.2 ns | 20.9..33.6 mV, 267..332 mV |
+
+comp_delay (200 ns), the 100 ns corner target, R6 and the hysteresis hold at 100 nA, but the
+dead time leaves its 120 ns target at tt already at 150 nA, and the delay its 60 ns target at 100
+nA: the comparator could give 54 nA (150 nA tail) at +4 ns of dead time, or 107 nA at +16 ns,
+against the 370 nA the stretch row asks. The netlist keeps the 200 nA tail.
+
+Estimated wire loads: 0.2 fF/um times a guessed route length in a compact cell (1 to 8 um a node,
+20 um for the ICMP gate line); the CW* capacitors count in every figure above (about 15 ns of the
+delay: the high-impedance nodes o and p carry a few fF).
+
+Open: with HOLD low during a supply ramp RST and PULSE rise with VDD to about 0.9 V before ICMP
+flows (doc/notes/comp-powerup-pulse.md; signoff/pending comp-powerup); the macro powers up with
+HOLD high, which now also clears the latch.
+
 ## tomeli_afe
+
+All analog blocks; a level that decks include (its leaf cells are listed in signoff/tomeli.toml).
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | the external 50 ohm shunt's supply end and load end |
+| IBIAS | bias in | 100 nA from outside (the bench; in the SoC a reference block) |
+| SHORT | in | 1 = Gm inputs shorted (calibration) |
+| HOLD | in | 1 = integrator held at VRST |
+| D0..D5 | in | DAC trim code (D5 = MSB), static while metering |
+| PULSE | out | one pulse per Q = C*dV/(Gm*R) of load charge, to the SoC's counter |
+
+Estimated wire loads between blocks (macro about 150 um x 150 um, 0.2 fF/um): VINT 30 fF, RST
+20 fF, VREF 20 fF, PULSE 10 fF; the bias lines carry their own estimates inside tomeli_bias.

@@ -1,0 +1,37 @@
+# tomeli_gmsw layout: compacting the Gm half
+
+Seen: the first tomeli_gmsw (four bands of arrays, 69.4 x 72.4 um = 5,025 um2) sat under the
+75.2 um wide DAC half and left the core at 75.2 x 194.2 um = 14,605 um2 (`make layout`, the DAC
+of 75.2 x 112 um) against the 10,000 um2 goal. Its third band (cascodes, switches, SHORT
+inverter) was 2.7 um tall and 45 um wide, with a routing channel of its own; each array kept
+0.6 um from its neighbour on top of its own 0.28 um clearance.
+
+Cause: the band plan, not the devices. A band is as tall as its tallest array and every band
+adds a channel (0.94 um plus 0.52 um a track).
+
+Fix, in layout/gm.py (layout/kit.py unchanged), each step checked with `signoff run
+build/gmlay/gmsw.toml --only drc,lvs` (a scratch copy of the cell's configuration):
+1. three bands: PMOS mirror, bias mirror and SHORT inverter's PMOS; NMOS mirror, followers and
+   pair with triode pair as two 10 um units a column (same common-centroid order P K N L L N K
+   P, dummies at the ends); IGM mirror with the small parts. Ties shared by neighbouring arrays
+   where no device is left over 20 um from one (LU.a). 74.8 x 65.6 um.
+2. no gap between arrays (each keeps 0.28 um clear past its own shapes; 1.4 um where the well
+   changes); the BR replica (10 um) moved to the 20.9 um band, so the top band is 8.7 um tall:
+   74.9 x 59.4 um.
+3. top band reordered (the inverter's tie serves the NMOS cascodes; a tie at the PMOS cascodes'
+   end): 74.9 x 58.9 um.
+4. the always-off and always-on switch dummies' gates routed down to the rail's track in place
+   of their own tracks in the top channel: 74.9 x 57.9 um = 4,339 um2.
+All four DRC clean and LVS matched; the core 75.2 x 163.9 um = 12,324 um2, DRC clean and LVS
+matched (`signoff run signoff/core.toml --only drc,lvs`).
+
+Tried without gain (plan heights from kit.place, not drawn): every order of the three bands and
+of the arrays in each band; each single-device column of the bias and cascode parts upside down
+(1,024 combinations); the pair's columns with K outside or upside down (32). None gave less
+than 57.9 um at a width of at most 75.2 um. Moving the 8 um devices (IGM mirror, VCN replica)
+out of the top band would cut it to 2.7 um but needs about 32 um more width in the other bands:
+a wider core costs more than it saves.
+
+Limit: the DAC half alone was 7,600 to 8,400 um2 while this was drawn (75.2 um wide), so the
+10,000 um2 goal would leave the Gm half under 2,400 um2 with the gap between the halves; its
+gates alone take about 2,200 um2 (36 PMOS units of 3u x 7.5u, 8 of 8u x 10u, 8 of 4u x 10u).
