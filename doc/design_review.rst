@@ -1,30 +1,128 @@
-Tomeli: cases from the second review of the plan
-================================================
+Tomeli: design review table
+===========================
 
-Cases found by reading the plan (architecture and specification) a second time, that held for
-the plan as written. Each names where it bites, the rule that answers it, and the run or test
-that shows the answer. The first review's findings R1 to R12 and their coverage are in
-``docs/review.md``.
+Every finding of the plan's design review (R1 to R12), the case of the second review of the plan
+(case 1) and the findings of the review of the first cut (F1 to F4), with the failing case, its
+severity, the fix and the bench, test or recorded run of this project that covers it. Figures
+come from the schematic unless a row says "extracted" or "model", and name their run; the
+corner figures of the whole circuit are those of ``signoff run signoff/tomeli.toml`` as quoted in
+README.md. Severity: high (a locked row fails or a sample is lost), medium (a row holds only by
+luck or the check cannot see it), low (a figure of the wrong circuit).
 
-Case 1: PULSE is not defined while HOLD is high
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 22 20 15
 
-*Where:* tomeli_comp (RST = comparator OR HOLD; PULSE buffered to the SoC), the calibration
-sequence (HOLD held for 2 cycles before each counting window), the logic bench.
+   * - id
+     - severity
+     - finding and failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - high
+     - The Krummenacher pair cannot linearise in weak inversion: a 200 nA tail with K = 2 asks gm/ID >= 20, where a saturated and a triode device on one gate act as one transistor; -15% at 50 mV, gm_linearity fails at every corner.
+     - Pair and triode pair in strong inversion (composite gm/ID 11), K x I_tail = 1.1 uA (K = 5, 225 nA tail).
+     - gm bench (row gm_linearity, every corner, extracted core once drawn; row core_gm_linearity of signoff/core.toml); gm/ID table in doc/design.md
+     - met: see README.md (gm_linearity, extracted core)
+   * - R2
+     - high
+     - The comparator-timed reset leaves VINT far above VRST: a 0.1 uA follower has a 0.67 us time constant with 2 pF, so a 60 to 150 ns reset leaves 37 to 81 mV and Q at 100 uA falls to about 2.1 nC.
+     - Level boosted while RST is high (74 units switched in, time constant about 17 ns at tt); minimum reset width from a timer; VREF from its own branch.
+     - conv prints vopen_mv at 100 uA and 1 mA, every corner; doc/crossings.md
+     - boost works; the 1 mV target is missed at slow and at three crossings (up to 3.6 mV): signoff/pending vopen-r2
+   * - R3
+     - high
+     - The start-up row cannot be met from reset release: the macro calibrates for about 13 ms with the inputs shorted.
+     - The startup bench powers up in the logic's reset state (SHORT and HOLD high) and releases both at 1 ms, timing the first pulse from HOLD falling.
+     - startup bench (row startup, every corner), at the calibrated code of its corner
+     - met: see README.md; the run with the logic waits for tomeli_cal (signoff/pending)
+   * - R4
+     - high
+     - The top search bit can be decided before the bias settles (mirror and DAC gates of several pF at 32 to 100 nA at ss, 0 C).
+     - 32-cycle (1 ms) pre-hold after RST_N before the first window.
+     - logic bench and a recorded transistor run through bit 5 at slow
+     - open: tomeli_cal and the recorded run are not built (signoff/pending r4-bit5-run)
+   * - R5
+     - high
+     - The DAC's reach was set in nA and the offset in mV: Gm +25% with the LSB -30% reaches only 4.3 mV.
+     - LSB from the Gm's own reference diode (LSB = IGM/48 x 1.1 by geometry, 1.10 nA at tt); the source is 32 units of the same reference.
+     - dac_mm (row dac_lsb, 30 samples every corner); core_mm margin_lsb (row core_reach); the model's reach_mv later
+     - met on the schematic: reach and LSB rows hold at every sample; reach_mv waits for the model
+   * - R6
+     - high
+     - The reset can stick on at 1 mA: the level rises about 40 mV under the Gm's current, within the comparator's offset of a VTH- set 50 mV above VRST.
+     - VTH- far above VRST (about 0.27 V at tt) and the boosted level of R2.
+     - comp_mm (row comp_release: VTH- - static VRST >= 40 mV, 30 samples every corner); conv reset_ns at 1 mA
+     - met: 219 mV or more over all samples and crossings
+   * - R7
+     - medium
+     - The comparator delay was to be judged on a fixed 200 nA ramp, not the corner's own (about 0.07 V/us at ss with cap wcs).
+     - The comp bench runs the whole front end at 1 mA; a second comparator on a slow ramp relative to its own VREF gives the static VTH+; the delay is timed from VINT crossing its own threshold (VREF of the front end plus VTH+ - VREF of the second).
+     - comp bench (row comp_delay, every corner) and its tests
+     - met: see README.md
+   * - R8
+     - medium
+     - T + 10 C leaves the temperature range at the slow and fast corners.
+     - Step 10 C inward at the range's ends (0 to 10 C, 70 to 60 C).
+     - core_mm drift_na (steps inward); the model bench later
+     - done in core_mm; the model is not built (signoff/pending model)
+   * - R9
+     - medium
+     - The relative-error budget did not add up near 250 uA.
+     - Budget at each load; compression <= 2%; dead time <= 120 ns typical.
+     - the model's error at each load (not built); comp block bench dead time 119 ns at tt
+     - open: waits for the model; dead time met at tt
+   * - R10
+     - high
+     - Offset-current drift was 2.5 times its allocation: a fixed DAC code leaves Gm x Vos to drift with the Gm's temperature coefficient.
+     - Offset sigma <= 1 mV (F1 resizing); drift <= 0.3 nA at the worst sample.
+     - core_mm drift_na over 30 samples at every corner; the model's drift_na later
+     - tt and slow within 0.35 nA; fast -0.8 to -1.8 nA per 10 C from the NMOS output's conductance when hot (doc/notes/gm-fast-drift.md; signoff/pending gm-drift-fast)
+   * - R11
+     - medium
+     - Charge per pulse fell below its floor at the fast corner with a swing of one bare VGS.
+     - Swing set by an rppd (dV = 100 nA x 2.96 Mohm) on a replica of the level, so dV spreads +-10% with the resistor and not with VGS.
+     - conv (row q_per_pulse, every corner, extracted core); doc/crossings.md
+     - met at every corner and crossing (2.08 to 4.22 nC over the crossings); the +-15% spread target is missed at the crossings
+   * - R12
+     - medium
+     - The residual window conflicted with LSB spread, DNL and area.
+     - Unit sinks of 45 um2 (gate) as separate instances, weak inversion; core budget 10,000 um2.
+     - dac_mm (rows dac_dnl, dac_dnl_worst, dac_monotonic, 30 samples every corner); the model's residual row later
+     - DAC rows met; residual row waits for the model
+   * - case 1
+     - high
+     - PULSE was not defined while HOLD is high: taken after the OR with HOLD, every HOLD edge would be a PULSE edge that the calibration counts.
+     - PULSE = fired AND NOT HOLD, taken before the OR; HOLD also clears the comparator's latch; the logic clears its counter after HOLD falls.
+     - hold bench (rows pulse_quiet_in_hold and pulse_after_hold, every corner); comparator block bench
+     - met on the analog side; the logic side waits for tomeli_cal (signoff/pending cal-hold-edges)
+   * - F1
+     - high
+     - The Gm's output offset was 12 nA sigma (3 mV), three times its target: 4 um2 follower sinks in weak inversion pass their VT error 1:1 to the input; 1 to 2% of samples would end the search at code 0 or 63.
+     - Follower sinks 64 um2 (four 2u/8u), followers 4u/40u, PMOS loads 180 um2, K copies 45 um2 each as separate instances, NMOS mirror 320 um2.
+     - core_mm (rows core_ioff: 3 sigma within +-25 nA; core_reach: margin >= 2 LSB; 30 samples every corner)
+     - met: sigma 4.5 to 5.9 nA over corners and crossings, least margin 16.8 LSB (doc/crossings.md)
+   * - F2
+     - medium
+     - The comp bench's slow ramp was fixed at 0.55 to 0.75 V and barely bracketed the thresholds at slow and fast.
+     - Ramp relative to the second instance's own VREF, from -90 mV to +50 mV and back to -80 mV; the run fails unless the hysteresis lies in 15 to 60 mV and the delay is positive.
+     - comp bench and its tests (tests/cases/comp_*.sp); comp_mm (row comp_hyst)
+     - fixed; comp_hyst met at every sample
+   * - F3
+     - medium
+     - At ff, 70 C, 1.08 V the static VRST is 0.27 V, under the about 0.30 V that the Gm's NMOS output needs there: the ramp's first part runs with the output sink at its saturation edge.
+     - Not mended: a reset level with less corner spread is needed (doc/notes/gm-fast-drift.md).
+     - doc/crossings.md (conv and gm at the crossing)
+     - converts there (3.00 nC at 1 mA, 2.68 at 100 uA); listed in signoff/pending (f3-vrst-fast)
+   * - F4
+     - low
+     - The corner benches used the typical code 29, which at fast leaves about -0.4 nA, a circuit the calibration would never leave.
+     - Each whole-circuit bench (conv, comp, startup, hold) first runs the calibration's search on a fixture core with SHORT high at its own corner (benches/meas/trim.ctl) and prints code, ires_na, thr_na and cal_err.
+     - the four benches at every corner; tests/cases/trim_*.sp
+     - fixed: see README.md for the codes
 
-*Case:* the plan says RST is the comparator's output OR HOLD, and that PULSE is buffered, but
-not whether PULSE is taken before or after the OR. Taken after it, every HOLD edge would be a
-PULSE edge: the calibration logic, which counts PULSE in its windows and toggles HOLD around
-them, could count its own HOLD edges and keep a search bit it should drop.
-
-*Rule:* PULSE is the comparator's own fired signal (the latch output of its minimum-width
-stage), buffered before the OR with HOLD. While HOLD is high the integrator is held at VRST,
-under VTH-, so the comparator is reset and PULSE stays low; HOLD edges never reach PULSE.
-tomeli_cal (not built yet; its description is ``doc/tomeli_cal.md``) must also clear its pulse
-counter after HOLD falls and before its window opens, and its bench must check that HOLD
-toggling alone counts no pulse.
-
-*Shown by:* the block bench ``benches/block/comp.sp`` (HOLD toggled with VIN low: it prints
-``hold_pulses``, the PULSE edges counted, which must be 0) and the whole-circuit bench
-``benches/hold.sp`` (row ``pulse_quiet_in_hold`` of ``signoff/tomeli.toml``, every corner).
-The logic side stands in ``signoff/pending`` until tomeli_cal and its bench exist.
+What was not run: the model, the logic and its flow (not built), and mismatch on the whole-circuit
+benches (their rows run at the nominal sample). The rows' figures are those of the last
+``signoff run`` quoted in README.md; block figures name their runs in doc/design.md and
+doc/crossings.md.

@@ -4,9 +4,9 @@
 * vout; nodes inp, inn; resistor rbg (its temp is the run's temperature).
 .control
 set numdgt = 10
-* code 32, inputs shorted, no load
+* code 33, inputs shorted, no load: one op, which also gives the run's temperature
 alter vsh dc = 0
-alter vc0 dc = $&vsupply
+alter vc0 dc = 0
 alter vc1 dc = $&vsupply
 alter vc2 dc = $&vsupply
 alter vc3 dc = $&vsupply
@@ -27,70 +27,53 @@ if x > 1e29
   echo "Error: core_mm: no current in vout"
   quit 1
 end
-set i32 = $&x
-* code 33
-alter vc0 dc = 0
-op
-let x = 1e30
-let x = i(vout)*1e9
-if x > 1e29
-  echo "Error: core_mm: no current in vout"
-  quit 1
-end
 set i33 = $&x
+* the remaining states as two-point dc runs: the second point starts from the first
+* Gm: code 32, SHORT low, load 0 then 50 uA (2.5 mV)
 alter vc0 dc = $&vsupply
-* Gm: SHORT low, 50 uA load step (2.5 mV)
 alter vsh dc = $&vsupply
-op
+dc iload 0 50u 50u
 let x = 1e30
 let x = i(vout)*1e9
-if x > 1e29
-  echo "Error: core_mm: no current in vout"
+if length(x) <> 2
+  echo "Error: core_mm: no current in vout for the load step"
   quit 1
 end
-set ia = $&x
+let y = x[0]
+set ia = $&y
+let y = x[1]
+set ib = $&y
 let x = 1e30
 let x = (v(inp) - v(inn))*1e3
-if x > 1e29
+if length(x) <> 2
   echo "Error: core_mm: no input nodes"
   quit 1
 end
-set va = $&x
-alter iload dc = 50u
-op
-let x = 1e30
-let x = i(vout)*1e9
-if x > 1e29
-  echo "Error: core_mm: no current in vout"
-  quit 1
-end
-set ib = $&x
-let x = 1e30
-let x = (v(inp) - v(inn))*1e3
-if x > 1e29
-  echo "Error: core_mm: no input nodes"
-  quit 1
-end
-set vb = $&x
+let y = x[0]
+set va = $&y
+let y = x[1]
+set vb = $&y
 alter iload dc = 0
 alter vsh dc = 0
-* 10 C inward: up from below 65 C, down from above
+* code 32 at the run's temperature, then 10 C inward: up from below 65 C, down from above
 let tstep = 10
 if $tnow > 65
   let tstep = -10
 end
 let x = $tnow + tstep
 set t2 = $&x
-option temp = $t2
-op
+set tst = $&tstep
+dc temp $tnow $t2 $tst
 let x = 1e30
 let x = i(vout)*1e9
-if x > 1e29
-  echo "Error: core_mm: no current in vout"
+if length(x) <> 2
+  echo "Error: core_mm: no current in vout for the temperature step"
   quit 1
 end
-set it2 = $&x
-option temp = $tnow
+let y = x[0]
+set i32 = $&y
+let y = x[1]
+set it2 = $&y
 * figures, currents in nA, voltages in mV
 let tstep = 10
 if $tnow > 65

@@ -5,6 +5,7 @@
 * The code is then set on the deck's own inverters (parameters c0..c5, E gains 1-ck), the
 * fixture is removed (trim=0) and the deck reloaded, before the deck's own .control section.
 * Each analysis makes a new plot, so the search's state is kept in shell variables.
+* The threshold comes from the first trial's op: the fixture's levels do not depend on the code.
 * Prints: code     the code the calibration ends on
 *         ires_na  residual into VINT at that code (fixture's core, mid-ramp)
 *         thr_na   the window's threshold
@@ -13,13 +14,6 @@
 ac lin 1 1e6 1e6
 let cint = abs(imag(i(vtc)))/(2*pi*1e6)
 set cint_s = "$&cint"
-op
-let thr = $cint_s*(v(tvref) - v(xti.vrst))*32768/66
-if thr < 1e-11
-  echo "Error: trim search: threshold $&thr A, no capacitance or swing"
-  quit 1
-end
-set thr_s = "$&thr"
 set code_s = 0
 set bit_s = 32
 set err_s = 0
@@ -60,6 +54,15 @@ while $pass_s < 7
     let k = k - 1
   end
   op
+  if $pass_s = 0
+    let thr = 0
+    let thr = $cint_s*(v(tvref) - v(xti.vrst))*32768/66
+    if thr < 1e-11
+      echo "Error: trim search: threshold $&thr A, no capacitance or swing"
+      quit 1
+    end
+    set thr_s = "$&thr"
+  end
   let ires = i(vtm)
   set ires_s = "$&ires"
   if $pass_s < 6

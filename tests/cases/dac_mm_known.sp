@@ -9,6 +9,7 @@ dac_mm measurement, known answer: bit 5 short by 0.6 nA
 * expect i_code0_na 32
 * expect i_code32_na 0.6
 * expect i_code63_na -30.4
+* expect superpos_lsb 0
 * Ideal sinks of 1, 2, 4, 8, 16 and 31.4 nA against a 32 nA source: LSB = 62.4 / 63 nA, the
 * 31 -> 32 step is 0.4 nA (DNL -0.596); a factor of 2, a swapped sign or the wrong code fails.
 .csparam vsupply=1.2

@@ -214,7 +214,10 @@ Extracted (the whole core drawn by layout/tomeli_core.py with this half, 75.2 x 
 extracted by signoff with capacitance, in a scratch configuration of kind analog that adds the
 gm and core_mm benches and the spice options of signoff/tomeli.toml: `signoff sim CONFIG gm
 --corner C`): Gm 3.973 / 4.021 / 3.665 uS, gm50_dev_pct -0.93 / -1.24 / -0.62 % and ioff -0.58 /
--0.60 / -4.34 nA at tt / slow / fast. The previous drawing (69.4 x 72.4 um, four rows) gave Gm
+-0.60 / -4.34 nA at tt / slow / fast; core_mm at tt (`signoff sim CONFIG core_mm --corner tt -j 3`)
+ioff sigma 6.37 nA over 30 samples (mean -/+ 3 sigma -18.87 / +19.36 nA) and 5.45 nA over 100
+(`--samples 100`: -16.72 / +15.96 nA), against 5.21 nA for the schematic over 30 samples; slow and
+fast not run on this drawing. The previous drawing (69.4 x 72.4 um, four rows) gave Gm
 3.976 / 4.020 / 3.663 uS and gm50_dev_pct -0.99 / -1.22 / -0.58 %, and on core_mm over 30 samples
 (`signoff sim CONFIG core_mm --corner C -j 3`) ioff sigma 4.96 nA at tt and 4.74 nA at fast,
 mean -/+ 3 sigma -15.74 / +14.04 nA (tt) and -18.76 / +9.69 nA (fast). Slow was not run on the

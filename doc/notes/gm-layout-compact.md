@@ -21,17 +21,18 @@ build/gmlay/gmsw.toml --only drc,lvs` (a scratch copy of the cell's configuratio
 3. top band reordered (the inverter's tie serves the NMOS cascodes; a tie at the PMOS cascodes'
    end): 74.9 x 58.9 um.
 4. the always-off and always-on switch dummies' gates routed down to the rail's track in place
-   of their own tracks in the top channel: 74.9 x 57.9 um = 4,339 um2.
-All four DRC clean and LVS matched; the core 75.2 x 163.9 um = 12,324 um2, DRC clean and LVS
-matched (`signoff run signoff/core.toml --only drc,lvs`).
+   of VDD and VSS tracks in the top channel: 74.9 x 57.9 um = 4,339 um2.
+All four DRC clean and LVS matched. The core (`make layout`, then `signoff run signoff/core.toml
+--only drc,lvs`): 75.2 x 163.9 um = 12,324 um2 with the DAC half then 101.6 um tall, 75.2 x 158.1
+um = 11,891 um2 with it at 95.8 um; both DRC clean and LVS matched.
 
-Tried without gain (plan heights from kit.place, not drawn): every order of the three bands and
-of the arrays in each band; each single-device column of the bias and cascode parts upside down
+Tried without gain (plan heights from kit.place, not drawn): the six orders of the three bands,
+and every order of one band's arrays with the others held, band by band, twice over; each single-device column of the bias and cascode parts upside down
 (1,024 combinations); the pair's columns with K outside or upside down (32). None gave less
 than 57.9 um at a width of at most 75.2 um. Moving the 8 um devices (IGM mirror, VCN replica)
 out of the top band would cut it to 2.7 um but needs about 32 um more width in the other bands:
 a wider core costs more than it saves.
 
-Limit: the DAC half alone was 7,600 to 8,400 um2 while this was drawn (75.2 um wide), so the
-10,000 um2 goal would leave the Gm half under 2,400 um2 with the gap between the halves; its
+Limit: the DAC half alone was 7,200 to 8,400 um2 while this was drawn (75.2 um wide), so the
+10,000 um2 goal would leave the Gm half under 2,800 um2 with the gap between the halves; its
 gates alone take about 2,200 um2 (36 PMOS units of 3u x 7.5u, 8 of 8u x 10u, 8 of 4u x 10u).
