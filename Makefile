@@ -5,19 +5,21 @@
 #   make signoff  the sign-off run on every configuration in signoff/ (as CI does)
 #   make blocks   the block benches at typical (while designing)
 #   make layout   the drawn core, build/gds/tomeli_core.gds (layout/tomeli_core.py, klayout.db)
+#   make png      doc/tomeli_core.png from the drawn core (layout/png.py)
+#   make crossings  the whole front end at the crossings of the ranges (outside CI; doc/crossings.md)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := bias inswitch gm dac integ comp
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: main test signoff blocks layout
-main:
+.PHONY: main test signoff blocks layout png crossings
+main: layout
 	$(SIGNOFF) sim signoff/tomeli.toml conv --corner tt --at iload=1e-4
 
 test:
 	python3 tests/run_cases.py
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c; done
 
 blocks:
@@ -25,3 +27,12 @@ blocks:
 
 layout:
 	$(PYTHON_EXE) layout/tomeli_core.py build/gds/tomeli_core.gds
+
+png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/tomeli_core.gds doc/tomeli_core.png
+
+XCORNERS := ff_hot_low ff_cold_high ss_pass_bcs ff_pass_wcs
+crossings: layout
+	@set -e; for c in $(XCORNERS); do for i in 1e-4 1e-3; do \
+	  $(SIGNOFF) sim benches/crossings.toml conv --corner $$c --at iload=$$i \
+	    --out build/crossings/$$c-$$i; done; done
