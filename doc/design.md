@@ -348,6 +348,16 @@ The drawn core: tomeli_inswitch, tomeli_gm and tomeli_dac.
 Net current into OUT at zero input: Gm*Vos + (32 - code)*LSB + leakage; the code rises, the
 residual falls.
 
+Drawn: `make layout` runs layout/tomeli_core.py (klayout.db), which places tomeli_dac
+(layout/dac.py) below tomeli_gmsw (layout/gm.py: tomeli_inswitch and tomeli_gm), joins VDD, VSS,
+OUT and IGM over the gap on metal4 and metal5, and labels every port on metal in the top cell;
+build/gds/tomeli_core.gds is not committed. `signoff run signoff/core.toml` (the run quoted in
+README.md): 75.2 x 158.1 um = 11,891 um2 against the 10,000 um2 goal (missed, signoff/pending),
+no DRC violation, LVS: 603 devices and 13 ports match, 1,431 fF of wiring extracted (C only);
+core_gm_linearity -0.92 / -1.23 / -0.60 % at tt / slow / fast on the extraction. The planted
+layout fault (tests/faults/dac_bit0_on_bit1.patch, bit 0's unit wired to bit 1) is caught by LVS.
+Picture: doc/tomeli_core.png (`make png`).
+
 ## tomeli_integ
 
 Integrating capacitor, reset switch, reset level VRST (boosted while RST is high) and the
