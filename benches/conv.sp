@@ -1,21 +1,4 @@
 conv: the whole front end converts a load current into pulses (transistors)
-* tomeli_afe with the external 50 ohm shunt from VDD and a load of {iload} (1 us edge at 1 us),
-* IBIAS = 100 nA from a source behind 1 Gohm, the fixed DAC code and SHORT/HOLD from kit
-* inverters fed by VDD-level PWL sources (2 ns edges), PULSE into a kit inverter and 50 fF.
-* HOLD is released at 20 us, after the bias tree settles. SHORT stays low (metering).
-* DAC code: the one the calibration ends on at this corner, found first on the trim fixture
-* (benches/trim.inc, search benches/meas/trim.ctl), which is then removed before the transient.
-* Prints: code, ires_na, thr_na, cal_err (the search, benches/meas/trim.ctl)
-*         q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
-*         f_hz       1 / mean period
-*         isupply_ua average current from VDD (macro pins, not the load) plus the bias input,
-*                    over the same whole periods, from the transient
-*         reset_ns   RST width at VDD/2 of the fifth pulse
-*         vopen_mv   VINT when RST falls through VDD/2 (switch opening), fifth pulse, less the
-*                    static VRST: the level of a twin tomeli_integ (own tomeli_bias, RST held
-*                    low) at the same corner, since at 1 mA the front end's own idle level never
-*                    settles between resets (it dips after each one; doc/notes/conv-static-vrst.md)
-*         vrst_v     the static VRST itself (the twin level, same window)
 .csparam iload_a={iload}
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_afe.sp

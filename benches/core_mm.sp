@@ -1,5 +1,4 @@
 core_mm: core offset, DAC step and reach at mid-ramp
-* Core with SHORT high, OUT held at 0.52 V, code through kit inverters.
 .csparam vsupply={vdd}
 vdd   vdd 0 {vdd}
 ibg   0 igmsrc 50n

@@ -1,9 +1,4 @@
 dac_mm: trim DAC steps, bit weights and carry DNL from twelve operating points
-* tomeli_dac alone. OUT held by a source at 0.52 V, mid-ramp at tt (the mean of the static
-* VRST 0.37 V and VREF 0.67 V). IREF from a kit NMOS diode W=1u L=8u (as the Gm's reference
-* XMR) fed 50 nA by a source behind 1 Gohm. The code comes through kit inverters (sg13g2_inv_1)
-* from the sources vw1..vw32 (the complements of the bits), which the measurement alters
-* between operating points (benches/meas/dac_mm.ctl).
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_dac.sp
 vdd  vdd 0 {vdd}

@@ -1,13 +1,4 @@
 gm: the transconductor core in metering mode, DC transfer at OUT = 0.5 V
-* The core (input switches, Gm, DAC at mid code 32) with SHORT low, its output held at 0.5 V
-* by a source (the integrator's mid swing), IGM = 50 nA from a bench source behind 1 Gohm.
-* INP is VDD; INN is the load end of the 50 ohm shunt, whose load current is swept 0 to
-* 1.1 mA in 10 uA steps (0 to 55 mV below INP).
-* Logic inputs come through kit inverters, as from the calibration logic's cells.
-* Prints: gm_us        small-signal Gm at zero input (first step, 0.5 mV)
-*         gm50_dev_pct large-signal Gm at 50 mV, (I(50 mV) - I(0))/50 mV, against gm_us, in %
-*         ioff_na      current into OUT at zero input (Gm offset plus the DAC at code 32)
-*         idd_ua       supply current of the core (DC, balanced)
 vdd   vdd 0 {vdd}
 vsup  vdd vcore 0
 ibg   0 igmsrc 50n

@@ -1,13 +1,4 @@
 hold: PULSE stays quiet while HOLD holds the integrator (calibration's HOLD edges never count)
-* tomeli_afe at a 1 mA load (a ramp of 0.1 V/us), the calibration's code at this corner
-* (benches/meas/trim.ctl), SHORT low. HOLD is high from power-up to 20 us, then toggles 1 us
-* low / 1 us high five times (each low spell ramps VINT by about 0.1 V, a third of the swing, so
-* no pulse is due), and is released for good at 30 us; the first real pulse is due about 3 us
-* later. Kit inverters drive HOLD and the code; PULSE goes
-* into a kit inverter and 50 fF.
-* Prints: hold_pulses  PULSE rising edges from 0 to 30.5 us (HOLD toggling): must be 0
-*         run_pulses   PULSE rising edges from 30.5 to 40 us (after the release): at least 1,
-*                      so that a dead comparator cannot pass as a quiet one
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_afe.sp
 vdd   vdd 0 {vdd}

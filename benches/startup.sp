@@ -1,10 +1,4 @@
 startup: first pulse after power-up in the logic's reset state (R3)
-* VDD and IBIAS ramp from 0 in 10 us with SHORT and HOLD high (kit inverters fed from the
-* ramping supply, as the calibration logic's reset state); both fall at 1 ms (2 ns edges), as
-* the logic does at the end of calibration. 100 uA load through the 50 ohm shunt from the start.
-* DAC code: the calibration's at this corner (benches/meas/trim.ctl, which prints code, ires_na,
-* thr_na and cal_err). PULSE into a kit inverter and 50 fF.
-* Prints: first_pulse_us  first PULSE rising through VDD/2 after HOLD falls through VDD/2
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_afe.sp
 vdd   vdd 0 pwl(0 0 10u {vdd})

@@ -113,6 +113,7 @@ SIGNOFF OPEN at best.
   core.limits.toml (the locked limits, copies), pending (what is not met or not built).
 - tests/: the measurement tests (tests/cases/, run by tests/run_cases.py) and the planted faults
   (tests/faults/, patches that the sign-off applies to a copy).
-- doc/: design.md (each block's ports, budgets and results), design_review.rst (every review
+- doc/: design.md (each block's ports, budgets and results), benches.md (what each bench does
+  and prints), design_review.rst (every review
   finding and what covers it), crossings.md, tomeli_cal.md (the logic to come), notes/ (design
   failures with cause and fix), attempts/ (recorded attempts at missed rows), tomeli_core.png.

@@ -1,0 +1,110 @@
+# Tomeli: the benches
+
+What each bench of signoff/tomeli.toml and signoff/core.toml does and prints. The decks are in
+benches/ (measurement code in benches/meas/, with known-answer tests in tests/cases/). Every
+whole-circuit bench (conv, comp, startup, hold) first runs the calibration's search on a trim
+fixture (benches/trim.inc, benches/meas/trim.ctl): the rule of doc/tomeli_cal.md on a twin core
+with SHORT high and its output held at mid-ramp; it prints code, ires_na (the residual it
+leaves), thr_na (the 2.01 ms window's threshold C*dV/(66/32768 s)) and cal_err, sets the code on
+the deck's own inverters, removes the fixture and reloads the deck before its transient. The
+measurement files in benches/meas/ say in their first lines what they expect and print.
+
+## bias_mm
+
+Bias mirror copies in their loads, for mismatch samples.
+
+## comp
+
+Comparator delay on the real 1 mA ramp, and its static thresholds.
+
+    Instance 1: tomeli_afe at 1 mA through the 50 ohm shunt (the ramp is the corner's own Gm
+    and C, R7), HOLD low from 1.5 us to 14 us (two pulses), PULSE into a kit inverter and 50 fF.
+    Instance 2: a second tomeli_bias, tomeli_integ (RST low: it only makes VREF) and tomeli_comp,
+    whose VIN is its own VREF plus a ramp through 10 kohm: -90 mV, up to +50 mV, down to -80 mV
+    at 5 mV/us, so it starts below VTH- and brackets both thresholds at every corner (F2).
+    Prints: vth_hi, vth_lo  instance 2's VIN when its RST rises / falls through VDD/2
+            hyst_mv         vth_hi - vth_lo; the run stops unless it lies in 15 to 60 mV
+            delay_ns        instance 1's second ramp: VINT crossing its own threshold (its
+                            VREF plus vth_hi less instance 2's VREF) to RST rising through
+                            VDD/2; the run stops unless it is positive
+
+## comp_mm
+
+Comparator thresholds against VREF and the static VRST, for mismatch samples.
+
+## conv
+
+The whole front end converts a load current into pulses (transistors).
+
+    tomeli_afe with the external 50 ohm shunt from VDD and a load of {iload} (1 us edge at 1 us),
+    IBIAS = 100 nA from a source behind 1 Gohm, the calibrated DAC code and SHORT/HOLD from kit
+    inverters fed by VDD-level PWL sources (2 ns edges), PULSE into a kit inverter and 50 fF.
+    HOLD is released at 20 us, after the bias tree settles. SHORT stays low (metering).
+    DAC code: the one the calibration ends on at this corner, found first on the trim fixture
+    (benches/trim.inc, search benches/meas/trim.ctl), which is then removed before the transient.
+    Prints: code, ires_na, thr_na, cal_err (the search, benches/meas/trim.ctl)
+            q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
+            f_hz       1 / mean period
+            isupply_ua average current from VDD (macro pins, not the load) plus the bias input,
+                       over the same whole periods, from the transient
+            reset_ns   RST width at VDD/2 of the fifth pulse
+            vopen_mv   VINT when RST falls through VDD/2 (switch opening), fifth pulse, less the
+                       static VRST: the level of a twin tomeli_integ (own tomeli_bias, RST held
+                       low) at the same corner, since at 1 mA the front end's own idle level never
+                       settles between resets (it dips after each one; doc/notes/conv-static-vrst.md)
+            vrst_v     the static VRST itself (the twin level, same window)
+
+## core_mm
+
+Core offset, DAC step and reach at mid-ramp.
+
+    Core with SHORT high, OUT held at 0.52 V, code through kit inverters.
+
+## dac_mm
+
+Trim DAC steps, bit weights and carry DNL from twelve operating points.
+
+    tomeli_dac alone. OUT held by a source at 0.52 V, mid-ramp at tt (the mean of the static
+    VRST 0.37 V and VREF 0.67 V). IREF from a kit NMOS diode W=1u L=8u (as the Gm's reference
+    XMR) fed 50 nA by a source behind 1 Gohm. The code comes through kit inverters (sg13g2_inv_1)
+    from the sources vw1..vw32 (the complements of the bits), which the measurement alters
+    between operating points (benches/meas/dac_mm.ctl).
+
+## gm
+
+The transconductor core in metering mode, DC transfer at OUT = 0.5 V.
+
+    The core (input switches, Gm, DAC at mid code 32) with SHORT low, its output held at 0.5 V
+    by a source (the integrator's mid swing), IGM = 50 nA from a bench source behind 1 Gohm.
+    INP is VDD; INN is the load end of the 50 ohm shunt, whose load current is swept 0 to
+    1.1 mA in 10 uA steps (0 to 55 mV below INP).
+    Logic inputs come through kit inverters, as from the calibration logic's cells.
+    Prints: gm_us        small-signal Gm at zero input (first step, 0.5 mV)
+            gm50_dev_pct large-signal Gm at 50 mV, (I(50 mV) - I(0))/50 mV, against gm_us, in %
+            ioff_na      current into OUT at zero input (Gm offset plus the DAC at code 32)
+            idd_ua       supply current of the core (DC, balanced)
+
+## hold
+
+PULSE stays quiet while HOLD holds the integrator (calibration's HOLD edges never count).
+
+    tomeli_afe at a 1 mA load (a ramp of 0.1 V/us), the calibration's code at this corner
+    (benches/meas/trim.ctl), SHORT low. HOLD is high from power-up to 20 us, then toggles 1 us
+    low / 1 us high five times (each low spell ramps VINT by about 0.1 V, a third of the swing, so
+    no pulse is due), and is released for good at 30 us; the first real pulse is due about 3 us
+    later. Kit inverters drive HOLD and the code; PULSE goes
+    into a kit inverter and 50 fF.
+    Prints: hold_pulses  PULSE rising edges from 0 to 30.5 us (HOLD toggling): must be 0
+            run_pulses   PULSE rising edges from 30.5 to 40 us (after the release): at least 1,
+                         so that a dead comparator cannot pass as a quiet one
+
+## startup
+
+First pulse after power-up in the logic's reset state (R3).
+
+    VDD and IBIAS ramp from 0 in 10 us with SHORT and HOLD high (kit inverters fed from the
+    ramping supply, as the calibration logic's reset state); both fall at 1 ms (2 ns edges), as
+    the logic does at the end of calibration. 100 uA load through the 50 ohm shunt from the start.
+    DAC code: the calibration's at this corner (benches/meas/trim.ctl, which prints code, ires_na,
+    thr_na and cal_err). PULSE into a kit inverter and 50 fF.
+    Prints: first_pulse_us  first PULSE rising through VDD/2 after HOLD falls through VDD/2
