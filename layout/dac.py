@@ -92,18 +92,9 @@ def build(ly):
     # pins on metal4 over a via3 at the top of each port's spine
     for n in PORTS:
         sx, a, b = spines[n]
-        y, v = b - 400, kit.VIA // 2
-        kit.box(cell, "via3", sx - v, y - v, sx + v, y + v)
-        kit.pin(cell, "metal4", sx - kit.TRACK // 2, y - 300, sx + kit.TRACK // 2, y + 300, n)
+        kit.spine_pin(cell, sx, b - 400, n)
     return cell
 
 
 if __name__ == "__main__":
-    ly = kit.new_layout()
-    c = build(ly)
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tomeli_dac.gds"
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    ly.write(out)
-    b = c.bbox()
-    print(f"tomeli_dac {b.width() / 1000:.1f} x {b.height() / 1000:.1f} um = "
-          f"{b.width() * b.height() / 1e6:.0f} um2")
+    kit.write_main(build, "build/gds/tomeli_dac.gds")

@@ -109,17 +109,9 @@ def draw(ly):
     for i, n in enumerate(sorted(PORTS, key=lambda n: spines[n][0])):
         sx, a, b = spines[n]
         y = b - 400 - (i % 2) * 1200
-        kit.box(cell, "via3", sx - kit.VIA // 2, y - kit.VIA // 2, sx + kit.VIA // 2, y + kit.VIA // 2)
-        kit.pin(cell, "metal4", sx - kit.TRACK // 2, y - 300, sx + kit.TRACK // 2, y + 300, n)
+        kit.spine_pin(cell, sx, y, n)
     return cell
 
 
 if __name__ == "__main__":
-    ly = kit.new_layout()
-    c = draw(ly)
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tomeli_gmsw.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    ly.write(out)
-    b = c.bbox()
-    print(f"tomeli_gmsw {b.width() / 1000:.1f} x {b.height() / 1000:.1f} um = "
-          f"{b.width() * b.height() / 1e6:.0f} um2")
+    kit.write_main(draw, "build/gds/tomeli_gmsw.gds")

@@ -120,6 +120,25 @@ def pin(cell, layer, x1, y1, x2, y2, name):
     cell.shapes(ly.layer(*TXT[layer])).insert(t)
 
 
+def spine_pin(cell, sx, y, name):
+    """A port's pin on metal4 over a via3 on its spine at height y."""
+    v = VIA // 2
+    box(cell, "via3", sx - v, y - v, sx + v, y + v)
+    pin(cell, "metal4", sx - TRACK // 2, y - 300, sx + TRACK // 2, y + 300, name)
+
+
+def write_main(build, default):
+    """Command line of a cell script: build, write the GDS, print the size."""
+    ly = new_layout()
+    c = build(ly)
+    out = sys.argv[1] if len(sys.argv) > 1 else default
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+    b = c.bbox()
+    print(f"{c.name} {b.width() / 1000:.1f} x {b.height() / 1000:.1f} um = "
+          f"{b.width() * b.height() / 1e6:.0f} um2")
+
+
 def contacts(cell, x1, y1, x2, y2, m1=True):
     """Contacts filling a box of active or poly, metal1 over them; returns the metal1 box."""
     def fit(a, b):

@@ -74,11 +74,4 @@ def _order(joins, ymid):
 
 
 if __name__ == "__main__":
-    ly = kit.new_layout()
-    c = build(ly)
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tomeli_core.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    ly.write(out)
-    b = c.bbox()
-    print(f"tomeli_core {b.width() / 1000:.1f} x {b.height() / 1000:.1f} um = "
-          f"{b.width() * b.height() / 1e6:.0f} um2")
+    kit.write_main(build, "build/gds/tomeli_core.gds")
