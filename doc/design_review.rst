@@ -36,19 +36,19 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The start-up row cannot be met from reset release: the macro calibrates for about 13 ms with the inputs shorted.
      - The startup bench powers up in the logic's reset state (SHORT and HOLD high) and releases both at 1 ms, timing the first pulse from HOLD falling.
      - startup bench (row startup, every corner), at the calibrated code of its corner
-     - met: see README.md; the run with the logic waits for tomeli_cal (signoff/pending)
+     - met: see README.md; the power-up with the logic is recorded on transistors at slow (doc/calibration_record.md)
    * - R4
      - high
      - The top search bit can be decided before the bias settles (mirror and DAC gates of several pF at 32 to 100 nA at ss, 0 C).
      - 32-cycle (1 ms) pre-hold after RST_N before the first window.
-     - logic bench and a recorded transistor run through bit 5 at slow
-     - open: tomeli_cal and the recorded run are not built (signoff/pending r4-bit5-run)
+     - logic bench (pre-hold of 32 to 33 cycles checked in every case); a recorded transistor run from the supply ramp through DONE at slow, offsets of both signs (make calrecord)
+     - logic bench met (failures 0); the record is in doc/calibration_record.md
    * - R5
      - high
      - The DAC's reach was set in nA and the offset in mV: Gm +25% with the LSB -30% reaches only 4.3 mV.
      - LSB from the Gm's own reference diode (LSB = IGM/48 x 1.1 by geometry, 1.10 nA at tt); the source is 32 units of the same reference.
-     - dac_mm (row dac_lsb, 30 samples every corner); core_mm margin_lsb (row core_reach); the model's reach_mv later
-     - met on the schematic: reach and LSB rows hold at every sample; reach_mv waits for the model
+     - dac_mm (row dac_lsb, 30 samples every corner); core_mm margin_lsb (row core_reach); the model's reach_mv (each sample's own Gm, extracted core); the logic bench at +-8 mV and past
+     - met: reach_mv 7.7 to 10.8 mV over 90 samples; no sample ends with ERR; the logic bench ends at 0 and 63 with ERR past the reach
    * - R6
      - high
      - The reset can stick on at 1 mA: the level rises about 40 mV under the Gm's current, within the comparator's offset of a VTH- set 50 mV above VRST.
@@ -65,19 +65,19 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - medium
      - T + 10 C leaves the temperature range at the slow and fast corners.
      - Step 10 C inward at the range's ends (0 to 10 C, 70 to 60 C).
-     - core_mm drift_na (steps inward); the model bench later
-     - done in core_mm; the model is not built (signoff/pending model)
+     - core_mm drift_na (steps inward); the model bench (T + 10 C at 0 C, T - 10 C at 70 C, both ways at 27 C; tests/model)
+     - done
    * - R9
      - medium
      - The relative-error budget did not add up near 250 uA.
      - Budget at each load; compression <= 2%; dead time <= 120 ns typical.
-     - the model's error at each load (not built); comp block bench dead time 119 ns at tt
-     - open: waits for the model; dead time met at tt
+     - the model's error at each load (err_<load>u_pct, 30 samples every corner); comp block bench dead time 119 ns at tt
+     - met at tt and slow (at most 9.2 %); missed at fast (up to 20.1 %, from drift: signoff/pending tomeli:spec:rel_error)
    * - R10
      - high
      - Offset-current drift was 2.5 times its allocation: a fixed DAC code leaves Gm x Vos to drift with the Gm's temperature coefficient.
      - Offset sigma <= 1 mV (F1 resizing); drift <= 0.3 nA at the worst sample.
-     - core_mm drift_na over 30 samples at every corner; the model's drift_na later
+     - core_mm drift_na over 30 samples at every corner; the model's drift_na (metering mode, extracted core)
      - tt and slow within 0.35 nA; fast -0.8 to -1.8 nA per 10 C from the NMOS output's conductance when hot (doc/notes/gm-fast-drift.md; signoff/pending gm-drift-fast)
    * - R11
      - medium
@@ -89,14 +89,14 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - medium
      - The residual window conflicted with LSB spread, DNL and area.
      - Unit sinks of 45 um2 (gate) as separate instances, weak inversion; core budget 10,000 um2.
-     - dac_mm (rows dac_dnl, dac_dnl_worst, dac_monotonic, 30 samples every corner); the model's residual row later
-     - DAC rows met; residual row waits for the model
+     - dac_mm (rows dac_dnl, dac_dnl_worst, dac_monotonic, 30 samples every corner); the model's residual row
+     - DAC rows met; residual met at tt and slow (1.45 to 2.65 nA), missed at fast (up to 4.76 nA: the output conductance, signoff/pending tomeli:spec:residual)
    * - case 1
      - high
      - PULSE was not defined while HOLD is high: taken after the OR with HOLD, every HOLD edge would be a PULSE edge that the calibration counts.
      - PULSE = fired AND NOT HOLD, taken before the OR; HOLD also clears the comparator's latch; the logic clears its counter after HOLD falls.
-     - hold bench (rows pulse_quiet_in_hold and pulse_after_hold, every corner); comparator block bench
-     - met on the analog side; the logic side waits for tomeli_cal (signoff/pending cal-hold-edges)
+     - hold bench (rows pulse_quiet_in_hold and pulse_after_hold, every corner); comparator block bench; the logic bench (HOLD toggling with no pulse due counts nothing; the counter is clear whenever a window opens; a comparator that ORs HOLD into PULSE still gives the same codes)
+     - met on both sides
    * - F1
      - high
      - The Gm's output offset was 12 nA sigma (3 mV), three times its target: 4 um2 follower sinks in weak inversion pass their VT error 1:1 to the input; 1 to 2% of samples would end the search at code 0 or 63.
@@ -122,7 +122,7 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - the four benches at every corner; tests/cases/trim_*.sp
      - fixed: see README.md for the codes
 
-What was not run: the model, the logic and its flow (not built), and mismatch on the whole-circuit
-benches (their rows run at the nominal sample). The rows' figures are those of the last
+What was not run: mismatch on the whole-circuit transients (their rows run at the nominal
+sample; the model carries mismatch into the residual and the error). The rows' figures are those of the last
 ``signoff run`` quoted in README.md; block figures name their runs in doc/design.md and
 doc/crossings.md.

@@ -7,11 +7,13 @@ power-up. It is built from the kit's 1.2 V sg13_lv devices, cap_cmim and rppd; c
 hand-written SPICE subcircuits (spice/), benches are plain ngspice decks (benches/), and the
 transconductor core is drawn by a klayout.db script (layout/).
 
-State: every analog block is transistors; the transconductor core (input switches, Gm and trim
-DAC) is drawn, clean in DRC and LVS, and simulated from its extraction in every whole-circuit
-bench; each whole-circuit bench first finds the code the calibration would end on at its corner.
-The calibration logic, the error model and the datasheet are not built yet (signoff/pending
-lists them with everything else that is open).
+State: every block is built. The analog front end is transistors, with the transconductor core
+(input switches, Gm and trim DAC) drawn, clean in DRC and LVS and simulated from its extraction;
+the calibration logic tomeli_cal is synthesisable SystemVerilog with a self-checking bench, a
+reset test and the kit's stock OpenROAD flow; a Python error model (doc/model.md) takes its
+parameters from transistor runs at each corner and mismatch sample and judges the residual and
+relative-error rows; doc/datasheet.md is the user's guide. Open: the fast corner's residual and
+relative error (the Gm's NMOS output when hot), and the items of signoff/pending.
 
 ## Block diagram
 
@@ -29,10 +31,10 @@ lists them with everything else that is open).
                     └ ICMP 50 nA ─► tomeli_comp ◄─ VINT, VREF
                                     hysteresis, minimum reset width, RST = fired OR HOLD ─► integ
                                     PULSE = fired AND NOT HOLD ─► SoC counter
-    (tomeli_cal, not built: CLK, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR)
+    tomeli_cal (rtl/, logic): CLK 32.768 kHz, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR
 
-tomeli_afe (spice/tomeli_afe.sp) holds all of them with the ports VDD VSS INP INN IBIAS SHORT HOLD
-D0..D5 PULSE.
+tomeli_afe (spice/tomeli_afe.sp) holds the analog blocks with the ports VDD VSS INP INN IBIAS
+SHORT HOLD D0..D5 PULSE; tomeli_cal drives SHORT, HOLD and D and reads PULSE.
 
 ## Results
 

@@ -9,6 +9,18 @@ leaves), thr_na (the 2.01 ms window's threshold C*dV/(66/32768 s)) and cal_err, 
 the deck's own inverters, removes the fixture and reloads the deck before its transient. The
 measurement files in benches/meas/ say in their first lines what they expect and print.
 
+## agree
+
+The model's pulse rate at 100 uA against the transistors (row model_agreement).
+
+    Command bench (python3 model/agree.py), once a corner: the model bench's four decks
+    (doc/model.md), then one transient of the whole front end from the same fixture (bias,
+    integrator, comparator schematic; the core extracted) at 100 uA through the 50 ohm shunt
+    and the code the model's search left: VINT released near VTH- at 0.3 us, four pulses.
+    Prints: f100u_model_hz, f100u_tran_hz (from the mean period of pulses 2 to 4), code,
+            f100u_dev_pct  the model's frequency less the transient's, in % of the transient's
+    Writes agree_wave.dat (VINT, RST, PULSE, VREF) in its run folder for the datasheet.
+
 ## bias_mm
 
 Bias mirror copies in their loads, for mismatch samples.
@@ -70,6 +82,17 @@ Trim DAC steps, bit weights and carry DNL from twelve operating points.
     from the sources vw1..vw32 (the complements of the bits), which the measurement alters
     between operating points (benches/meas/dac_mm.ctl).
 
+## flow
+
+tomeli_cal through the kit's stock OpenROAD flow (rows flow_*); doc/flow.md.
+
+    Command bench (flow/run.sh), no corner: copies rtl/tomeli_cal.sv and flow/ to its run folder,
+    runs ORFS (make -f $FLOW_HOME/Makefile, ihp-sg13g2, CORNERS = slow fast) to the final
+    layout, then times the routed design in OpenSTA one corner a session (slow 1.08 V 125 C with
+    RC +10 %, fast 1.32 V -40 C with RC -10 %), with a 5 % derate.
+    Prints: route_violations, setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
+            hold_slack_fast_ns (flow/figures.py; it fails on a missing or garbled report)
+
 ## gm
 
 The transconductor core in metering mode, DC transfer at OUT = 0.5 V.
@@ -97,6 +120,32 @@ PULSE stays quiet while HOLD holds the integrator (calibration's HOLD edges neve
     Prints: hold_pulses  PULSE rising edges from 0 to 30.5 us (HOLD toggling): must be 0
             run_pulses   PULSE rising edges from 30.5 to 40 us (after the release): at least 1,
                          so that a dead comparator cannot pass as a quiet one
+
+## logic
+
+tomeli_cal's self-checking bench and reset test in Icarus (rows logic_bench, logic_reset);
+doc/tomeli_cal.md.
+
+    Command bench (benches/logic/run.sh), no corner: tb_logic runs the RTL around a behavioural
+    front end (benches/logic/afe_model.sv: residual from the offset and a DAC with settable
+    bit weights, integrator from VRST, PULSE of 40 ns and up, low while HOLD is high) through
+    offsets of both signs to +-8 mV and past, pulses up to 110 kHz at every phase of CLK, HOLD
+    toggling with no pulse due, resets in mid-search; it computes each expected code itself and
+    checks every output every cycle. tb_reset samples every output at every CLK edge after
+    RST_N was asserted once.
+    Prints: failures (failed checks), unknown_outputs (X or Z output samples)
+
+## model
+
+The error model (rows residual, rel_error, rel_error_10u, residual_nominal); doc/model.md.
+
+    Command bench (python3 model/bench.py), at every corner and mismatch sample: four decks on
+    one fixture (levels; DAC single-bit currents; at the calibrated code the Gm curves,
+    output conductance and noise at T and T +- 10 C; a 1 mA transient on the core's stand-in),
+    then the calibration, the two-point fit at 50 uA and 1 mA, and the error at T +- 10 C.
+    Prints: code, cal_err, residual_na, err_pct, err10_pct, err_<load>u_pct, q_<load>u_nc,
+            reach_mv, drift_na, noise_pct (estimate from .noise), and the parameters it used
+            (gm_us, cint_pf, swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...)
 
 ## startup
 

@@ -1,0 +1,152 @@
+# Tomeli: charge-metering macro, IHP SG13G2 — datasheet
+
+Tomeli counts the charge that a load draws from the supply. It senses the drop across an
+external 50 ohm high-side shunt and gives one pulse on PULSE for every 3 nC (nominal) that flows
+through it, from 10 uA to 1 mA, so that the SoC's counter reads charge directly: count the pulses
+over a window, and the two-point calibration below turns the count into current. It draws about
+2.3 uA, runs from 1.08 to 1.32 V and 0 to 70 C, and cancels its own input offset at every
+power-up (about 14 ms with the inputs shorted). Bias current (100 nA) and clock (32.768 kHz) come
+from the SoC.
+
+Every figure below names the run that made it and whether it comes from the **transistors**
+(the bias tree, integrator and comparator as schematics with estimated wire loads, the drawn
+transconductor core as its **extracted** layout, C only), the **model** (doc/model.md: Python
+equations on parameters that the same run simulates on those transistors) or **RTL** (Icarus).
+"Corners" are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C,
+passives bcs); "30 samples" means 30 fixed-seed mismatch samples at each corner.
+
+## Block diagram
+
+    VDD ──┬──────── R shunt 50 ohm (external) ────────┬── load 10 uA .. 1 mA
+          INP                                          INN
+    ┌─────┴──────────────────── tomeli ──────────────────┴────────────────────┐
+    │  tomeli_core (drawn): input switches (SHORT) ─► Gm 4 uS, +-50 mV linear   │
+    │                        trim DAC: 32-unit source, 0..63 unit sinks (D)     │
+    │        │ net current into VINT                                            │
+    │        ▼                                                                  │
+    │  tomeli_integ: 2 pF, reset switch to VRST ◄── RST ── tomeli_comp: VTH+/-, │
+    │                                                      reset timer ─► PULSE ─┼─► PULSE
+    │  tomeli_bias: IBIAS ─► 50 nA copies to Gm, levels, comparator             │◄── IBIAS
+    │  tomeli_cal (logic): CLK, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR  │◄── CLK, RST_N
+    │                                                               DONE, ERR ──┼─►
+    └───────────────────────────────────────────────────────────────────────────┘
+
+The transconductor turns Vin = R_shunt x I_load into a current that charges the 2 pF integrator
+from VRST; at VTH+ (about 300 mV higher) the comparator fires, the reset switch empties the
+capacitor in about 75 ns and one pulse leaves on PULSE. Charge per pulse:
+Q = C dV / (Gm R_shunt) = 2 pF x 0.3 V / (4 uS x 50 ohm) = 3 nC.
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | supply; also the shunt's high side |
+| VSS | supply | 0 | ground |
+| INP | in, analog | VDD - 0 .. 50 mV | shunt, supply side (connect at the shunt's pad) |
+| INN | in, analog | VDD - 0 .. 55 mV | shunt, load side |
+| IBIAS | in, current | 100 nA into the pin | bias; every internal current is a copy of it |
+| CLK | in | CMOS, VDD | 32.768 kHz; used only during calibration |
+| RST_N | in | CMOS, VDD | active low, asynchronous; rising edge starts the calibration |
+| PULSE | out | CMOS, VDD | one pulse per charge quantum, 70 to 85 ns wide; low while calibrating |
+| DONE | out | CMOS, VDD | high once calibration has finished; metering from then on |
+| ERR | out | CMOS, VDD | high with DONE when the offset was beyond the DAC's reach |
+
+Inside the macro: SHORT, HOLD and D[5:0] run from tomeli_cal to the front end.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| load current through the shunt | 10 | | 1000 | uA |
+| shunt (external) | | 50 | | ohm |
+| IBIAS | | 100 | | nA |
+| CLK | | 32.768 | | kHz |
+
+## Electrical characteristics
+
+Runs: **S** = `signoff run signoff/tomeli.toml` (the run that CI makes; per-bench folders in
+build/signoff/tomeli/spec/); **C** = `signoff run signoff/core.toml`; **L** = `benches/logic/run.sh`;
+**F** = `flow/run.sh`. Where a row lists three values they are tt / slow / fast.
+
+| parameter | conditions | min | typ (tt) | max | unit | source |
+|---|---|---|---|---|---|---|
+| charge per pulse | 100 uA, calibrated code | 2.66 (fast) | 2.93 | 3.24 (slow) | nC | S conv, transistors |
+| charge per pulse | 1 mA, calibrated code | 2.96 (fast) | 3.26 | 3.72 (slow) | nC | S conv, transistors |
+| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 2.11 / 2.61 | | 3.61 / 4.00 | nC | S model |
+| pulse rate | 100 uA / 1 mA | | 34.2 / 307 | | kHz | S conv, transistors |
+| relative error after the two-point fit, held 10 C, 50 uA to 1 mA | 30 samples: tt / slow / fast | | 9.2 / 8.3 / **20.1** | 12 (row) | % | S model (noise estimated) |
+| relative error, 10 uA to 1 mA | 30 samples, all corners | | | 66.8 | % | S model (stretch row 25 %, missed) |
+| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.45 | | 2.51 / 2.65 / **4.76** | nA | S model (row 0.5 to 4) |
+| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.43 | | 1.30 (fast) | nA | S model |
+| input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.45 | 2.55 | 2.78 | % | S model, estimate from .noise |
+| transconductance | small signal, calibrated code | 3.51 | 3.88 | 4.20 | uS | S model, 90 samples |
+| Gm at 50 mV against small signal | | -1.21 | -0.92 | -0.57 | % | S gm, extracted (row +-10 %) |
+| supply current | tt, 1 mA, calibration idle | | 2.34 | 3.5 (row) | uA | S conv, transistors |
+| comparator delay | 1 mA ramp | 31 (fast) | 36 | 49 (slow) | ns | S comp, schematic |
+| reset (pulse) width | 1 mA | 69 | 74 | 85 | ns | S conv and model |
+| first pulse after calibration ends | 100 uA, from HOLD falling | 29.9 | 32.5 | 36.1 | us | S startup, transistors |
+| offset the calibration cancels (reach) | 30 samples | 7.7 | 8.7 | | mV | S model |
+| model against the transistors | pulse rate at 100 uA | | | +-5 (row) | % | S agree |
+| calibration time | RST_N rising to DONE | 13.86 | | 13.89 | ms | L, RTL |
+| logic size | after routing, fillers aside | | 199 cells, 2,818 um2 | 300 cells | | F |
+| logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.40 / 0.14 ns | | | | F, routed, extracted |
+| core area | tomeli_core as drawn | | 11,891 (75.2 x 158.1 um) | | um2 | C (goal 10,000, missed) |
+
+Bold figures miss their row (signoff/pending lists each with its cause): at the fast corner the
+transconductor's NMOS output loses output resistance, which raises the residual and its drift
+(doc/model.md, doc/notes/gm-fast-drift.md).
+
+## Calibration
+
+While RST_N is low, SHORT and HOLD are high: the transconductor's inputs are shorted and the
+integrator is held at VRST; PULSE is low. After RST_N rises:
+
+| time after RST_N rises | event |
+|---|---|
+| 0 to 1.0 ms | pre-hold: bias tree and DAC settle (32 CLK cycles) |
+| 1.0 ms + k x 2.14 ms | trial k (bit 5 - k, k = 0..5): code set, 2 cycles of HOLD, 66-cycle window (2.014 ms) counting PULSE; the bit stays if at least one pulse came |
+| 13.86 to 13.89 ms | the code steps one back (a positive residual of 1 to 4 nA remains); SHORT and HOLD fall, DONE rises; ERR rises with it if the search ended at code 0 or 63 |
+
+After DONE the logic is still (no register toggles) until the next RST_N. The calibration holds
+for a temperature change of 10 C (the rel_error figures above): re-run it (pulse RST_N) when the
+die has moved further. PULSE edges that HOLD might cause are never counted (doc/tomeli_cal.md,
+case 1).
+
+## Using the count
+
+Count PULSE over a window T (1 s in the figures above), once at a known load of about 50 uA and
+once at about 1 mA, just after calibration, and fit I = a N / T + b. The offset b carries the
+residual (about 2 nA, a few percent at 50 uA). Below 50 uA the estimated flicker noise of the
+transconductor and the residual's drift dominate the error (relative error figure above).
+
+## Curves
+
+All from run S (doc/plots.py, `make plots`, reading build/signoff/tomeli):
+
+![charge per pulse against load](q_per_pulse.png)
+
+Charge per pulse against load: the model at each corner over 30 samples (band: the samples'
+range, line: median) and the transistor runs of the conv bench (points, extracted core).
+
+![relative error against load](rel_error.png)
+
+Relative error after the two-point fit at 50 uA and 1 mA, held for a 10 C step, each of the 30
+samples at each corner (model; noise as the 3 sigma estimate from .noise).
+
+![Gm curve](gm_curve.png)
+
+The transconductor at the calibrated code, tt, 17 / 27 / 37 C: output current less its zero-input
+value, and the large-signal Gm against the small-signal one (model bench's dc run on the
+extracted core).
+
+![conversion](conversion.png)
+
+Conversion at 100 uA, tt: VINT ramps from VRST to VTH+, RST resets it, PULSE goes to the SoC
+(agree bench: the whole front end on transistors, extracted core).
+
+![tomeli_core layout](tomeli_core.png)
+
+The drawn transconductor core (`make png`): the trim DAC array below, the Gm and input switches
+above; 75.2 x 158.1 um.
