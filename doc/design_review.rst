@@ -72,13 +72,13 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The relative-error budget did not add up near 250 uA.
      - Budget at each load; compression <= 2%; dead time <= 120 ns typical.
      - the model's error at each load (err_<load>u_pct, 30 samples every corner); comp block bench dead time 119 ns at tt
-     - met at tt and slow (at most 9.2 %); missed at fast (up to 20.1 %, from drift: signoff/pending tomeli:spec:rel_error)
+     - met at tt and slow (at most 10.2 and 9.8 %); at fast one sample of 30 reaches 13.1 % (signoff/pending tomeli:spec:rel_error; four attempts in doc/attempts/rel_error-*.md)
    * - R10
      - high
      - Offset-current drift was 2.5 times its allocation: a fixed DAC code leaves Gm x Vos to drift with the Gm's temperature coefficient.
      - Offset sigma <= 1 mV (F1 resizing); drift <= 0.3 nA at the worst sample.
      - core_mm drift_na over 30 samples at every corner; the model's drift_na (metering mode, extracted core)
-     - tt and slow within 0.35 nA; fast -0.8 to -1.8 nA per 10 C from the NMOS output's conductance when hot (doc/notes/gm-fast-drift.md; signoff/pending gm-drift-fast)
+     - model drift_na over 90 samples: -0.57 to +0.56 nA at tt and slow, -1.06 to +0.64 nA at fast (was -1.8 before the NMOS cascodes of doc/attempts/rel_error-4.md); it follows the calibrated code (doc/notes/gm-drift-dac-tempco.md; signoff/pending gm-drift)
    * - R11
      - medium
      - Charge per pulse fell below its floor at the fast corner with a swing of one bare VGS.
@@ -90,7 +90,7 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The residual window conflicted with LSB spread, DNL and area.
      - Unit sinks of 45 um2 (gate) as separate instances, weak inversion; core budget 10,000 um2.
      - dac_mm (rows dac_dnl, dac_dnl_worst, dac_monotonic, 30 samples every corner); the model's residual row
-     - DAC rows met; residual met at tt and slow (1.45 to 2.65 nA), missed at fast (up to 4.76 nA: the output conductance, signoff/pending tomeli:spec:residual)
+     - DAC rows met; residual met at every corner and sample: 1.38 to 3.02 nA (fast was up to 4.76 nA before the NMOS cascodes of doc/attempts/rel_error-4.md)
    * - case 1
      - high
      - PULSE was not defined while HOLD is high: taken after the OR with HOLD, every HOLD edge would be a PULSE edge that the calibration counts.

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet figures from a sign-off run
-
-Usage: python3 doc/plots.py RUN_FOLDER OUT_FOLDER
-RUN_FOLDER is the folder of `signoff run signoff/tomeli.toml` (build/signoff/tomeli); the figures
-are written to OUT_FOLDER as PNG, each with the run it came from in its caption line:
-q_per_pulse.png, rel_error.png, gm_curve.png, conversion.png. A missing or unreadable run
-folder stops it with an error.
-"""
+"""Datasheet figures from a sign-off run"""
 import pathlib
 import re
 import sys
@@ -69,7 +62,7 @@ def q_per_pulse(spec, out):
     ax.set_xscale("log")
     ax.set_xlabel("load current (uA)")
     ax.set_ylabel("charge per pulse (nC)")
-    ax.set_ylim(1.5, 4.5)
+    ax.set_ylim(1.0, 4.5)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     caption(fig, f"{SOURCE}: benches model (model, extracted core) and conv; band: samples' range")

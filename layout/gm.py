@@ -80,13 +80,13 @@ def arrays():
         igm.col(1000, ["VSS", n])
     igm.col(500, ["VSS", "VCP"]).chain(2000, 4, "VSS", "GP").chain(2000, 4, "VSS", "GN")
     igm.spine().dummy(1000, "VSS").tap()
-    # NMOS cascode bias replicas, output cascodes, SHORT inverter
+    # NMOS cascode bias replicas, cascodes (XCN1 in two halves about XCN2), SHORT inverter
     bn2 = Groups("n", "VCN", [8000]).spine().col(500, ["BR", "VCN"])
     bn1 = Groups("n", "BR", [10000]).spine().col(500, ["VSS", "BR"])
-    ncas = Groups("n", "VCN", [2000]).dummy(1000, "VSS").col(4000, ["Q4", "Q3"])
-    ncas.col(4000, ["Q5", "OUT"]).spine().dummy(1000, "VSS")
+    ncas = Groups("n", "VCN", [4000]).dummy(1000, "VSS").col(12000, ["Q4", "Q3"])
+    ncas.col(12000, ["Q5", "OUT"]).col(12000, ["Q4", "Q3"]).spine().dummy(1000, "VSS")
     inv = Groups("n", "SHORT", [130]).spine().col(300, ["VSS", "SHB"]).tap()
-    # PMOS cascodes and their replica
+    # PMOS cascodes and their replica, in a row with the switches
     pcas = Groups("p", "VCP", [1000]).dummy(1000, "VDD").col(4000, ["Q1", "OUT"])
     pcas.col(4000, ["Q2", "Q3"]).col(2000, ["BQ", "VCP"]).spine().dummy(1000, "VDD").tap()
     # input switches: GP's dummies and GN's switches mirrored about the middle
@@ -96,7 +96,8 @@ def arrays():
     return [
         [(pm, "VDD"), (bq, "VDD"), (pinv, "VDD")],
         [(pair, "VSS"), (bn1, "VSS"), (fol, "VSS"), (nmir, "VSS")],
-        [(igm, "VSS"), (bn2, "VSS"), (inv, "VSS"), (ncas, "VSS"), (sw, "VDD"), (pcas, "VDD")],
+        [(igm, "VSS"), (bn2, "VSS"), (inv, "VSS"), (ncas, "VSS")],
+        [(sw, "VDD"), (pcas, "VDD")],
     ]
 
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Agree bench: the model's pulse rate at 100 uA against the transistors
-
-Runs the model bench's decks at the corner (model/bench.py), then one transient of the whole
-front end (the core as signoff supplies it, extracted) at 100 uA and the code that the model's
-search left, from the same fixture. Prints f100u_dev_pct, the model's frequency less the
-transient's, in percent of the transient's; exits non-zero on any failure.
-"""
+"""Agree bench: the model against the transistors at 100 uA"""
 import pathlib
 import sys
 
@@ -43,6 +37,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, RecordError, ModelError, OSError) as e:
+    except (BenchError, RecordError, ModelError, OSError, ZeroDivisionError) as e:
         print(f"agree bench failed: {e}", file=sys.stderr)
         sys.exit(1)

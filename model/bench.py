@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations at the corner and sample, then the error model
-
-Run by signoff as a command bench (once per corner and mismatch sample) from the project's root,
-with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD set. Two ngspice
-decks share one fixture (benches/model/fixture.inc), so a sample draws the same devices in both:
-statics.ctl (levels, DAC bit currents, output conductance, leakage, capacitance, thresholds),
-then, at the code the model's search leaves, dynamics.ctl (Gm curves at T and T +- 10 C, output
-noise, a 1 mA transient). Prints "name = value" lines; exits non-zero on any failure.
-"""
+"""Model bench: block simulations and the error model"""
 import glob
 import os
 import pathlib
@@ -25,8 +17,6 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 T_MIN, T_MAX, T_STEP = 0.0, 70.0, 10.0
 TIMEOUT_S = 900
-# the static-threshold ramp of statics.ctl, V/s
-RAMP_SLOPE = 20e3
 
 LEVEL_FIGURES = ("leak_pa", "vref_v", "vref_low_v", "vrst_hold_v", "vrst_v", "vth_hi_off_mv",
                  "vth_lo_off_mv", "cfix_pf")
@@ -179,6 +169,10 @@ def dynamics(folder, p, code, temps):
             "short": short[j][1],
         }
     for temp in temps:
+        iout = at[temp]["iout"]
+        if any(b <= a for a, b in zip(iout, iout[1:])):
+            raise BenchError(f"Gm curve at {temp:g} C does not rise with the input: a dc "
+                             "point left the operating state")
         if abs(at[temp]["g"]) > 5 * abs(p["g"]) + 1e-9:
             raise BenchError(f"output conductance {at[temp]['g']:.3e} S at {temp:g} C against "
                              f"{p['g']:.3e} S small-signal: the dc sweep was disturbed")
@@ -324,6 +318,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, RecordError, ModelError, OSError) as e:
+    except (BenchError, RecordError, ModelError, OSError, ZeroDivisionError) as e:
         print(f"model bench failed: {e}", file=sys.stderr)
         sys.exit(1)

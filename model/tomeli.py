@@ -1,7 +1,7 @@
 """Tomeli error model: calibration, pulse rate, two-point fit and error."""
 import bisect
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 R_SHUNT = 50.0                  # external shunt, ohm
 F_CLK = 32768.0                 # calibration clock, Hz

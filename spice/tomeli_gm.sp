@@ -84,7 +84,7 @@ XON5a ON5 D2 VDD VDD sg13_lv_pmos w=3u l=7.5u
 XON5b Q2 D2 ON5 VDD sg13_lv_pmos w=3u l=7.5u
 XCP2  Q3 VCP Q2 VDD sg13_lv_pmos w=4u l=1u         $ as XCP1: equal VDS on both sides
 * ---- NMOS cascode mirror, sinks from OUT ----
-XCN1  Q3 VCN Q4 VSS sg13_lv_nmos w=4u l=2u         $ L=2u: gain about 30 (low VA)
+XCN1  Q3 VCN Q4 VSS sg13_lv_nmos w=24u l=4u        $ 2x XCN2, in triode: balance above mid-ramp at fast
 XNM1a Q4 Q3 NA1 VSS sg13_lv_nmos w=8u l=10u        $ 8u/40u: 320 um2 for offset
 XNM1b NA1 Q3 NA2 VSS sg13_lv_nmos w=8u l=10u       $ 2.8 uA per square, VGS about 0.3 V
 XNM1c NA2 Q3 NA3 VSS sg13_lv_nmos w=8u l=10u
@@ -93,7 +93,7 @@ XNM2a Q5 Q3 NB1 VSS sg13_lv_nmos w=8u l=10u        $ output, 1:1
 XNM2b NB1 Q3 NB2 VSS sg13_lv_nmos w=8u l=10u
 XNM2c NB2 Q3 NB3 VSS sg13_lv_nmos w=8u l=10u
 XNM2d NB3 Q3 VSS VSS sg13_lv_nmos w=8u l=10u
-XCN2  OUT VCN Q5 VSS sg13_lv_nmos w=4u l=2u        $ output cascode, as XCN1
+XCN2  OUT VCN Q5 VSS sg13_lv_nmos w=12u l=4u       $ weak inversion: low VGS leaves the mirror 0.22 V at fast
 * ---- cascode bias: replica stacks at 25 nA ----
 XBS1  VCP IGM VSS VSS sg13_lv_nmos w=0.5u l=8u     $ 25 nA sink
 XBP1  BQ BQ VDD VDD sg13_lv_pmos w=2u l=10u        $ mirror replica, 1/4 density

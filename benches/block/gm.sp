@@ -75,7 +75,7 @@ xnmir3 nmir_3 g_nmir s_nmir 0 sg13_lv_nmos w=8u l=10u
 vd_ncas d_ncas 0 0
 vg_ncas g_ncas 0 0
 vs_ncas s_ncas 0 0
-xncas0 d_ncas g_ncas s_ncas 0 sg13_lv_nmos w=4u l=2u
+xncas0 d_ncas g_ncas s_ncas 0 sg13_lv_nmos w=12u l=4u
 .control
 op
 let idd_ua = -i(vdd)*1e6 - 0.05

@@ -1,7 +1,4 @@
-* Model agreement: the whole front end on transistors at 100 uA and the calibrated code
-* Deck: fixture.inc, core.inc, code.inc; its first .control block sets vdd, vstart (VINT when
-* released at 0.3 us), tstop and tmax. Prints the mean period over pulses 2 to 4; writes the
-* waveform (VINT, RST, PULSE, VREF) to agree_wave.dat for the datasheet's figure.
+* Model agreement transient
 .control
 set numdgt = 10
 alter rhold = 1e15

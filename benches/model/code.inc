@@ -1,4 +1,4 @@
-* Model code: the DAC code from the deck's parameters b0..b5
+* Model DAC code
 vk0   k0 0 {b0}
 vk1   k1 0 {b1}
 vk2   k2 0 {b2}

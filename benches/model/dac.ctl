@@ -1,8 +1,4 @@
-* Model DAC: zero-input current at mid-ramp for each single bit, output conductance, capacitance
-* Deck: fixture.inc, core.inc, code.inc (code 0); its first .control block sets vdd and vmid.
-* Prints "name = value": icode_N_na at codes 0, 1, 2, 4, 8, 16, 63 and 32 (SHORT high), then
-* the core's own output conductance and capacitance at code 32 from a 1 kHz ac analysis on its
-* ammeter (the conversion model takes the chord over the ramp from the dynamics deck).
+* Model DAC currents
 .control
 set numdgt = 10
 option noopiter

@@ -1,9 +1,4 @@
-* Model dynamics: at the calibrated code, zero-input current, Gm curve, output conductance and
-* levels at T and the shifted temperatures, and the output current noise
-* Deck: fixture.inc, core.inc, code.inc; its first .control block sets vdd, tlist (start, stop
-* and step of a temperature sweep through T and its shifted temperatures), vlo, vhi, vst
-* (VINT at the ramp's ends and their difference) and vmid. Writes short.dat, gm.dat, gout.dat
-* and noise.dat in the run folder.
+* Model dynamics
 .control
 set numdgt = 10
 option noopiter

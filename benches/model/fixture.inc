@@ -1,8 +1,4 @@
-* Model fixture: the front end less its core, with sense points
-* The blocks of tomeli_afe wired as there, an ammeter at the core's output and a holding source
-* on VINT. Every model deck includes this text first and adds the core (core.inc) or its
-* stand-in (standin.inc) after it: a mismatch sample draws devices in netlist order, so the
-* blocks here draw the same values in every deck.
+* Model fixture
 vdd   vdd 0 {vdd}
 vam   vdd vmac 0
 * external shunt and the load (dc value set per analysis)
@@ -44,3 +40,4 @@ rhold vint vh 1
 vctl  ctl 0 dc 0 pwl(0 1 0.3u 1 0.302u 0)
 shold vint vh ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* the core (core.inc) or its stand-in (standin.inc) follows: mismatch draws in netlist order

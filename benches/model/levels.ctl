@@ -1,5 +1,4 @@
-* Model levels: VREF, static VRST, leakage into VINT, capacitance and the comparator's thresholds
-* Deck: fixture.inc, code.inc (code 0), standin.inc with no current. Prints "name = value".
+* Model levels and thresholds
 .control
 set numdgt = 10
 option noopiter

@@ -1,6 +1,4 @@
-* Model ramp: VREF, the static VRST and VTH+ at another temperature, as levels.ctl takes them
-* Follows transient.ctl; a .control block before it sets vdd, tr (the temperature), va, vb, vc
-* (the ramp about VREF) and tname (the temperature in the figures' names).
+* Model thresholds at another temperature
 .control
 option temp = $tr
 alter rhold = 1

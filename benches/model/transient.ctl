@@ -1,7 +1,4 @@
-* Model transient: comparator delay, reset width and opening level at 1 mA
-* Deck: fixture.inc, code.inc, standin.inc (the core's 1 mA current); its first .control block
-* sets vdd, vlo, vstart (VINT when released), offhi (VTH+ less VREF), vrst0, tstop and tmax.
-* Prints "name = value". ramp.ctl follows it for each shifted temperature.
+* Model 1 mA transient
 .control
 set numdgt = 10
 option noopiter

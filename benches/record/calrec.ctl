@@ -167,7 +167,7 @@ let vhi = vmid + 10e-3
 let seg0 = (tt gt m_done)*(tt lt ttest)
 let seg1 = tt gt (ttest + 5e-6)
 if vecmax(vint*seg0) <= vhi
-  echo "Error: calrec: VINT does not pass mid-ramp between DONE and the test step (no positive residual)"
+  echo "Error: calrec: VINT does not pass mid-ramp between DONE and the test step"
   quit 1
 end
 if vecmax(vint*seg1) <= vhi

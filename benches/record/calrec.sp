@@ -114,8 +114,9 @@ reset
 
 * stage 3: the recorded power-up
 .control
-* 200 ns largest step: the startup bench's, which holds at the slow corner's first pulse
-let tmax = 200n
+* 100 ns largest step: at 200 ns the step ran past the comparator's trip on a ramp that creeps
+* up to VTH+ (doc/notes/calrec-slow-trip.md)
+let tmax = 100n
 tran 100n $&tstop 0 $&tmax
 * kept in the run folder, so the measurement can be rerun on it
 write calrec.raw

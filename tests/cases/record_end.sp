@@ -14,8 +14,8 @@ calrec measurement, known answer: a pulse in every window ends at 63 with ERR; t
 * expect c_pf 1.5
 * expect rec_ires_na 3
 * Windows as in record_known.sp, one pulse in each; D = 111111 (D5 from 1.05 ms), ERR high at
-* DONE. s_igm settles last (the order of record_known.sp reversed), not before D5 rises: margin 0. VINT rises 2 V/ms
-* after DONE (3 nA into 1.5 pF); the 3 nA step at 3 ms makes it 4 V/ms.
+* DONE. s_igm settles last (the order of record_known.sp reversed), not before D5 rises: margin
+* 0. VINT rises 2 V/ms after DONE (3 nA into 1.5 pF); the 3 nA step at 3 ms makes it 4 V/ms.
 .csparam vsupply=1.2
 .csparam trst=50u
 .csparam ttest=3m

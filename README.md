@@ -12,8 +12,8 @@ State: every block is built. The analog front end is transistors, with the trans
 the calibration logic tomeli_cal is synthesisable SystemVerilog with a self-checking bench, a
 reset test and the kit's stock OpenROAD flow; a Python error model (doc/model.md) takes its
 parameters from transistor runs at each corner and mismatch sample and judges the residual and
-relative-error rows; doc/datasheet.md is the user's guide. Open: the fast corner's residual and
-relative error (the Gm's NMOS output when hot), and the items of signoff/pending.
+relative-error rows; doc/datasheet.md is the user's guide. Open: the relative error at fast (one mismatch sample of
+30 at 13.1 % against 12 %), and the items of signoff/pending.
 
 ## Block diagram
 
@@ -42,80 +42,96 @@ From one run of `signoff run signoff/tomeli.toml` and `signoff run signoff/core.
 runs), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff,
 1.32 V, 70 C, res and cap bcs). View: the transconductor core (switches, Gm, DAC) is its
 **extracted layout** (C only) in every bench; the bias tree, integrator and comparator are
-**schematic** with estimated wire loads. No figure comes from a model yet. Each whole-circuit
-bench first finds the calibration's code at its corner (code and residual in the last rows).
+**schematic** with estimated wire loads; **model** rows are the error model (doc/model.md) on
+parameters that the same run simulates on those transistors; the logic rows are **RTL** and the
+**routed** gates. Mismatch rows: 30 fixed-seed samples at each corner.
 
 | row (limit) | bench | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.92% | -1.21% | -0.57% | met, extracted |
-| core_gm_linearity (signoff/core.toml, +-10%) | gm | -0.92% | -1.23% | -0.60% | met, extracted |
-| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.93 nC at 100 uA, 3.26 nC at 1 mA | | | met |
-| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.93 / 3.26 nC | 3.24 / 3.72 nC | 2.66 / 2.96 nC | met |
-| comp_delay (200 ns) | comp | 36 ns | 49 ns | 31 ns | met (schematic comparator) |
+| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.93% | -1.21% | -0.43% | met, extracted |
+| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.93 nC at 100 uA, 3.28 nC at 1 mA | | | met |
+| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.93 / 3.28 nC | 3.31 / 3.75 nC | 2.62 / 2.99 nC | met |
+| comp_delay (200 ns) | comp | 37 ns | 47 ns | 31 ns | met (schematic comparator) |
 | isupply at 1 mA, typical (3.5 uA) | conv | 2.34 uA | | | met |
 | isupply_stretch (2.0 uA, stretch) | conv | 2.34 uA | | | missed (stretch; one recorded attempt) |
-| startup: first pulse after HOLD falls (150 us) | startup | 32.5 us | 36.1 us | 29.9 us | met |
-| core drawn: DRC, LVS | core.toml | | | | clean; 603 devices and 13 ports match |
-| core area goal (10,000 um2) | core.toml | 11,891 um2 | | | missed (pending) |
-| core_ioff: core offset, mean +- 3 sigma, 30 samples (+-25 nA) | core_mm | | | -20.9 / +14.9 nA (worst corner) | met, schematic |
-| core_reach: margin inside the DAC's reach (2 LSB) | core_mm | | | least 15.3 LSB | met, schematic |
-| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples) | dac_mm | | | carry -0.45..+0.32 LSB, LSB 0.98..1.29 nA | met, schematic |
+| startup: first pulse after HOLD falls (150 us) | startup | 34.8 us | 38.8 us | 32.2 us | met |
+| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.38 to 2.58 nA | 1.44 to 2.69 nA | 1.38 to 3.02 nA | met |
+| rel_error: 50 uA to 1 mA after the fit, held 10 C (12 %, 30 samples) | model | at most 10.2 % | at most 9.8 % | **13.1** (one sample of 30; the rest at most 11.3) % | missed at fast by one sample (pending, four attempts) |
+| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 28 to 54 % | 13 to 54 % | 14 to 86 % | missed (stretch; noise estimate and drift) |
+| model_agreement: model against transistors at 100 uA (+-5 %) | agree | +0.28 % | +0.60 % | +0.22 % | met |
+| logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | met, RTL |
+| flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.40 / 0.14 ns (slow / fast) | | | met, routed |
+| core drawn: DRC, LVS | core.toml | | | | clean |
+| core area goal (10,000 um2) | core.toml | 12,291 um2 | | | missed (pending) |
+| core_ioff, core_reach (30 samples) | core_mm | | | 3 sigma -20.7 / +15.5 nA (worst corner); margin 15.7 LSB or more | met, schematic |
+| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples) | dac_mm | | | carry -0.45..+0.32 LSB, LSB 0.98..1.29 nA, monotonic | met, schematic |
 | comp_release, comp_hyst (30 samples) | comp_mm | | | VTH- - VRST >= 219 mV, hysteresis 21..40 mV | met, schematic |
 | bias_copies_ilvl / igm / icmp (2% at 3 sigma) | bias_mm | | | 1.6% / 2.7% / 2.9% | ILVL met; IGM, ICMP missed after three attempts |
 | pulse_quiet_in_hold / pulse_after_hold | hold | 0 / 3 | 0 / 2 | 0 / 3 | met |
-| residual, rel_error, model_agreement | model, agree | | | | pending: model not built |
-| logic_bench, logic_reset, flow_* | logic, flow | | | | pending: tomeli_cal not built |
-| calibrated code / residual at mid-ramp | conv and all | 30 / 1.60 nA | 29 / 2.45 nA | 28 / 1.43 nA | (the bench's own search) |
+| calibrated code / residual, the benches' own search | conv and all | 30 / 1.78 nA | 29 / 2.19 nA | 31 / 2.01 nA | |
+| planted faults (triode gates; DAC bit 0 in the layout; DAC reference stack; logic counter) | faults | | | | all four caught |
 
-Other figures of the same run (conv, 100 uA / 1 mA): pulse frequency 34.2 / 307 kHz at tt; supply
-2.19 / 2.34 uA at tt, 2.03 / 2.12 slow, 2.39 / 2.65 fast; reset width 74 to 85 ns; VINT at switch
-opening less the static VRST 0.43 / 1.38 mV at tt, 6.7 / 7.5 mV at slow, -0.07 / 0.92 mV at fast
-(R2's 1 mV missed at slow); static VRST 0.372 / 0.426 / 0.300 V. Comparator (comp): static VTH+
-0.671 / 0.747 / 0.574 V, hysteresis 31 / 29 / 34 mV. The crossings of the ranges (fast and hot at
-low supply, fast and cold at high supply, passives against transistors) are in doc/crossings.md;
-the review findings and what covers them in doc/design_review.rst; design failures with their
-causes and fixes in doc/notes/; each block's figures in doc/design.md. The drawn core:
+Other figures of the same run: the model's transconductance 3.52 to 4.20 uS over the 90 samples,
+its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.4 to 2.8 %, the offset the
+calibration reaches 7.5 mV or more; conv at 100 uA / 1 mA: pulse frequency 34.2 / 305 kHz at tt, reset
+width 71 to 85 ns, VINT at switch opening less the static VRST 0.25 / 1.40 mV at tt, 6.5 / 7.6 mV at slow, 0.36 / 0.92 mV at fast. One power-up calibration is
+recorded on transistors at slow with offsets of both signs (doc/calibration_record.md: codes 48
+and 11 as predicted, DONE at 13.93 ms, residual 1.98 and 1.78 nA). The datasheet is
+doc/datasheet.md; the crossings of the ranges are in doc/crossings.md; the review findings and
+what covers them in doc/design_review.rst; design failures in doc/notes/; attempts at missed
+rows in doc/attempts/; each block's figures in doc/design.md. The drawn core:
 
 ![tomeli_core layout](doc/tomeli_core.png)
 
-doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout`; 75.2 x 158.1 um, the
+doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout`; 75.2 x 163.4 um, the
 DAC array below, the Gm and switches above.
 
 ## Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice (45, with the kit's OSDI
 models), Magic and Netgen (extraction and LVS), a Python with KLayout's module (`$PYTHON_EXE`,
-default /opt/eda/bin/python3), Python 3, make, and **signoff**, this project's sign-off command
+default /opt/eda/bin/python3), Python 3, make, Icarus Verilog (iverilog, vvp), Yosys and
+OpenROAD-flow-scripts at `$FLOW_HOME` (the logic's flow), and **signoff**, this project's sign-off command
 (installed on the machine; `signoff help`). Two commands do all the set-up:
 
     make main     # the main job: draws the core, then the whole front end on transistors (the
                   # core extracted) at typical, 100 uA load; prints the calibrated code, the pulse
                   # count (pulses) and the charge per pulse (q_nc, in nC)
-    make test     # the project's tests: its measurement code against known answers
+    make test     # the project's tests: measurement code, the error model, the logic bench's
+                  # reader and planted RTL bugs, the flow's report reader
 
 `make signoff` runs `signoff run` on every configuration in signoff/ (signoff/core.toml: the
 drawn core's DRC, LVS, extraction and its row; signoff/tomeli.toml: every row of the
 specification), as CI (.ci/run) does. `make layout` draws the core (build/gds, not committed),
 `make png` redraws doc/tomeli_core.png, `make crossings` reruns the crossings of doc/crossings.md,
-`make blocks` runs the block benches at typical. The verdict is the last line of `signoff run`:
-only **SIGNOFF PASS** is signed off. Until the items in signoff/pending are done the run ends
-SIGNOFF OPEN at best.
+`make blocks` runs the block benches at typical, `make model`, `make logic` and `make flow` one
+bench each, `make calrecord` the recorded calibration (about an hour), `make plots` the
+datasheet's figures from a sign-off run. The verdict is the last line of `signoff run`:
+only **SIGNOFF PASS** is signed off. While signoff/pending holds rows the run ends SIGNOFF OPEN at
+best.
 
 ## Layout of the repository
 
 - spice/: one block a file (tomeli_bias, tomeli_inswitch, tomeli_gm, tomeli_dac, tomeli_core,
   tomeli_integ, tomeli_comp, tomeli_afe): a title and the reason for each size beside the device.
+- rtl/: tomeli_cal.sv, the calibration logic (SystemVerilog).
+- model/: the error model (tomeli.py: calibration, pulse rate, fit, error, noise; records.py:
+  reading ngspice's output; bench.py and agree.py: the model and agree benches).
 - layout/: the drawn core (tomeli_core.py, the top; dac.py and gm.py, its two halves; kit.py,
   the kit's layers and PCells; png.py, the picture).
+- flow/: the logic's stock OpenROAD flow (config.mk, constraints, run.sh, figures.py).
 - benches/: the decks of the locked rows (gm, conv, comp, startup), of the project's own rows
-  (hold, and the mismatch benches core_mm, dac_mm, comp_mm, bias_mm), the calibration search
-  (trim.inc, meas/trim.ctl), the crossings configuration (crossings.toml); benches/meas/ the
-  measurement code; benches/block/ the block benches.
+  (hold, and the mismatch benches core_mm, dac_mm, comp_mm, bias_mm), the model's decks
+  (benches/model/), the logic bench (benches/logic/), the recorded calibration (benches/record/,
+  record.toml), the calibration search (trim.inc, meas/trim.ctl), the crossings (crossings.toml);
+  benches/meas/ the measurement code; benches/block/ the block benches.
 - signoff/: tomeli.toml and core.toml (the configurations), tomeli.limits.toml and
-  core.limits.toml (the locked limits, copies), pending (what is not met or not built).
-- tests/: the measurement tests (tests/cases/, run by tests/run_cases.py) and the planted faults
-  (tests/faults/, patches that the sign-off applies to a copy).
-- doc/: design.md (each block's ports, budgets and results), benches.md (what each bench does
-  and prints), design_review.rst (every review
-  finding and what covers it), crossings.md, tomeli_cal.md (the logic to come), notes/ (design
-  failures with cause and fix), attempts/ (recorded attempts at missed rows), tomeli_core.png.
+  core.limits.toml (the locked limits, copies), pending (what is not met).
+- tests/: the measurement tests (tests/cases/, run by tests/run_cases.py), the model's tests
+  (tests/model/), the flow reader's tests (tests/flow/) and the planted faults (tests/faults/,
+  patches that the sign-off applies to a copy).
+- doc/: datasheet.md (the user's guide) with its figures (plots.py), design.md (each block's
+  ports, budgets and results), model.md, tomeli_cal.md, flow.md, calibration_record.md,
+  benches.md (what each bench does and prints), design_review.rst (every review finding and
+  what covers it), crossings.md, notes/ (design failures with cause and fix), attempts/
+  (recorded attempts at missed rows), tomeli_core.png.

@@ -22,6 +22,12 @@ deck of a sample; the bench checks this (VREF of the levels and transient decks 
 | dynamics.ctl | fixture and core at the calibrated code | the zero-input current with SHORT high, the Gm curve (0 to 55 mV in 1.25 mV steps) and the output conductance over the ramp at T and at the shifted temperatures; the core's output capacitance; the output current noise from .noise |
 | transient.ctl, ramp.ctl | fixture and the core's stand-in | at 1 mA: comparator delay from the ramp's VTH+ to RST, reset width, VINT at switch opening after a quiet reset and in steady conversion; VREF, static VRST and VTH+ at each shifted temperature |
 
+Each deck is written by model/bench.py: the corner's header and cells from signoff, the kit's
+standard cells, `.param` lines (the code b0..b5; the stand-in's igm, gout, vmid, cgm), the
+fixture, the parts, a `.control` block that sets the run's shell variables (vdd, levels, the
+temperature list, the transient's start level and length), then the control file. The files
+are plain ngspice: each step is labelled in it.
+
 The stand-in is the core's measured output at 1 mA as a current with its output conductance and
 capacitance (I = I(1 mA) + g (VINT - Vmid), C = the core's), and a kit diode on IGM. A transient
 of the extracted core costs about 16 ms a time step, the stand-in 2 ms; the agree bench
