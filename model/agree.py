@@ -5,9 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import bench  # noqa: E402
-from bench import BenchError, env  # noqa: E402
-from records import RecordError  # noqa: E402
-from tomeli import ModelError  # noqa: E402
+from bench import env  # noqa: E402
 
 LOAD = 100e-6
 PULSES = 4
@@ -35,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, RecordError, ModelError, OSError, ZeroDivisionError) as e:
-        print(f"agree bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.guarded(main, "agree bench")

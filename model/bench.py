@@ -315,9 +315,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def guarded(entry, what):
+    """Run a bench's entry point; any failure of a deck, record or model exits 1 with a reason."""
     try:
-        sys.exit(main())
+        sys.exit(entry())
     except (BenchError, RecordError, ModelError, OSError, ZeroDivisionError) as e:
-        print(f"model bench failed: {e}", file=sys.stderr)
+        print(f"{what} failed: {e}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    guarded(main, "model bench")
