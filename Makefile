@@ -29,6 +29,7 @@ test:
 	python3 -m unittest discover -s tests/model
 	benches/logic/test_figure.sh
 	benches/logic/mutants.sh
+	python3 -m unittest discover -s tests/logic
 	python3 tests/flow/test_figures.py
 
 signoff: layout

@@ -39,12 +39,14 @@ xr2   rst2i hi vdd 0 sg13g2_inv_1
 xi2   vdd 0 vint2 rst2i ilvl2 vref2 tomeli_integ
 * VIN = VREF -90 mV, up to +50 mV, down to -80 mV at 5 mV/us
 vramp rampd 0 pwl(0 -0.09 1u -0.09 29u 0.05 55u -0.08)
-eramp ramp rampd vref2 0 1
-rramp ramp vin2 10k
+* vin2 is the ramp ahead of 10 kohm: the input node itself takes the hysteresis switch's kick
+* (13 mV for under 1 ns at fast, through XM1H's gate-drain capacitance) just as RST2 rises
+eramp vin2 rampd vref2 0 1
+rramp vin2 vin2c 10k
 * HOLD high until 0.5 us, as the logic's reset state
 vhs2  hsrc2 0 pwl(0 0 0.5u 0 0.502u {vdd})
 xih2  hold2 hsrc2 vdd 0 sg13g2_inv_1
-xk2   vdd 0 vin2 vref2 icmp2 hold2 rst2 pulse2 tomeli_comp
+xk2   vdd 0 vin2c vref2 icmp2 hold2 rst2 pulse2 tomeli_comp
 crst2 rst2 0 30f
 xl2   pl2 pulse2 vdd 0 sg13g2_inv_1
 cl2   pulse2 0 50f

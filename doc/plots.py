@@ -62,7 +62,7 @@ def q_per_pulse(spec, out):
     ax.set_xscale("log")
     ax.set_xlabel("load current (uA)")
     ax.set_ylabel("charge per pulse (nC)")
-    ax.set_ylim(1.0, 4.5)
+    ax.set_ylim(0.5, 6.5)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     caption(fig, f"{SOURCE}: benches model (model, extracted core) and conv; band: samples' range")

@@ -13,15 +13,18 @@ UW = 750           # unit width, nm
 
 def unit_order():
     """Unit columns, left to right: each bit's units in mirror pairs about the centre spine
-    (bit 0's single unit next to it), the sink diode NB and the source copy NC likewise."""
-    pairs = {"x1": 1, "x2": 2, "x3": 4, "x4": 8, "x5": 16, "vbn": 2, "xnc": 2}
+    (bit 0's single unit next to it), the sink reference NB (one of its four the diode on vbn)
+    and the source copy NC likewise."""
+    pairs = {"x1": 1, "x2": 2, "x3": 4, "x4": 8, "x5": 16, "nbx": 2, "xnc": 2}
     done = {g: 0 for g in pairs}
     slots = []
     for s in range(35):                # centre outwards: the group furthest behind its share
         g = max(pairs, key=lambda g: (pairs[g] * (s + 1) / 35 - done[g], pairs[g]))
         done[g] += 1
         slots.append(g)
-    return list(reversed(slots)), ["x0"] + slots
+    right = ["x0"] + slots
+    right[right.index("nbx")] = "vbn"
+    return list(reversed(slots)), right
 
 
 def _lefts(arrays, gap=600):
@@ -36,8 +39,8 @@ def _lefts(arrays, gap=600):
 def build(ly):
     cell = ly.create_cell("tomeli_dac")
     left, right = unit_order()
-    # units: six W=0.75u L=10u gates on vbn; drains (bottom) to their net, sources to VSS
-    a1 = Array("n", "vbn", [U] * 6).tap().dummy(UW, "VSS")
+    # units: eight W=0.75u L=10u gates on vbn; drains (bottom) to their net, sources to VSS
+    a1 = Array("n", "vbn", [U] * 8).tap().dummy(UW, "VSS")
     for n in left:
         a1.col(UW, [n, "VSS"])
     a1.spine().tap().spine()
@@ -65,7 +68,7 @@ def build(ly):
         b1.col(2000, ["VDD", n])
     b2 = Array("p", "vcp", [2000]).tap().spine().col(150, ["zr", "vcp"])
     for _ in range(4):
-        b2.col(150, ["zb", "vbn"])
+        b2.col(150, ["zb", "nbt"])
     for _ in range(32):
         b2.col(150, ["z", "OUT"])
     b2.tap()
@@ -76,16 +79,23 @@ def build(ly):
     nef = (Array("n", "IREF", [U]).tap().spine().chain(150, 6, "VSS", "vcp")
            .chain(150, 6, "VSS", "gp", down=True))
     ma = Array("n", "IREF", [8000]).spine().chain(1100, 6, "VSS", "vbp", down=True)
-    vbt = Array("n", "gn", [U]).spine().chain(UW, 6, "VSS", "vm").col(7500, ["vm", "gn"]).tap()
+    vbt = Array("n", "gn", [U]).spine().chain(UW, 8, "VSS", "vm").col(7500, ["vm", "gn"]).tap()
     pab = (Array("p", "vbp", [U]).tap().spine().chain(500, 4, "VDD", "vcn")
            .chain(500, 4, "VDD", "gn").chain(1000, 2, "VDD", "zb").col(1000, ["VDD", "vbp"]))
+    # NB's cascodes, as the bits' but apart from their array (stubs would cross)
+    ncb = Array("n", "vcn", [4000]).spine()
+    for _ in range(3):
+        ncb.col(150, ["nbt", "nbx"])
+    # level shift, in the 4 um band
+    shift = Array("n", "nbt", [4000]).spine().chain(150, 20, "vbn", "nbt").tap()
     pzt = Array("p", "gp", [U]).spine().chain(150, 5, "VDD", "zr").col(2000, ["zr", "gp"]).tap()
     # bands from the bottom: the short NMOS, the units, everything 10 um long, the short PMOS
     # (each bit's pull-up over its switch)
     bands = [
-        [(a2, "VSS")] + [(s, "VSS") for s in sw],
+        [(a2, "VSS")] + [(s, "VSS") for s in sw] + [(ncb, "VSS"), (shift, "VSS")],
         [(a1, "VSS")],
-        [(b1, "VDD"), (pab, "VDD"), (pzt, "VDD"), (nef, "VSS"), (ma, "VSS"), (vbt, "VSS")],
+        [(b1, "VDD"), (pab, "VDD"), (pzt, "VDD"), (nef, "VSS"), (ma, "VSS"), (vbt, "VSS"),
+],
         [(b2, "VDD")] + [(s, "VDD", x) for s, x in zip(sp, _lefts([a2] + sw)[1:])],
     ]
     w, h, spines = kit.place(cell, bands, ports=PORTS)

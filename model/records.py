@@ -4,6 +4,7 @@ import re
 
 FIGURE = re.compile(r"^([a-z][a-z_0-9]*) = (\S+)\s*$")
 LOOKS_LIKE_FIGURE = re.compile(r"^[a-z][a-z_0-9]* =(\s|$)")
+TRANSIENT_OP = "Note: Transient op started"
 
 
 class RecordError(Exception):
@@ -19,6 +20,9 @@ def figures(text, required=()):
     got = {}
     for raw in text.splitlines():
         line = raw.strip()
+        if line.startswith(TRANSIENT_OP):
+            raise RecordError("ngspice: an operating point came from its transient fallback "
+                              "(every homotopy failed), not from a dc solution")
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise RecordError(f"ngspice: {line}")
         if not LOOKS_LIKE_FIGURE.match(line):

@@ -18,10 +18,6 @@ module tomeli_cal (
     localparam logic [6:0] CLOSE      = 7'd67;  // HOLD rises after this count: 66-cycle window
     localparam logic [6:0] LAST       = 7'd69;  // decision and next code after this count
 
-    // step: 0 pre-hold, 1..6 trial of bit 5..0, 7 final code
-    localparam logic [2:0] PRE_STEP   = 3'd0;
-    localparam logic [2:0] FIN_STEP   = 3'd7;
-
     // reset release synchroniser
     logic [1:0] rst_q;
     logic       rst_n;
@@ -48,46 +44,55 @@ module tomeli_cal (
         else        seen_q <= {seen_q[0], seen};
 
     // search
+    logic       hit;
     logic [6:0] cnt;
-    logic [2:0] step;
-    logic       err_q;
-    logic       trying;
-    logic [5:0] trial;
-    logic [5:0] next_trial;
-    logic [5:0] kept;
+    logic       fin;
+    logic [6:1] below;
     logic       at_end;
+    logic       back;
+    logic [5:0] next_d;
 
-    assign trying     = (step != PRE_STEP) && (step != FIN_STEP);
-    assign trial      = trying ? (6'b100000 >> (step - 3'd1)) : 6'd0;
-    assign next_trial = trial[0] ? 6'd0 : (trying ? trial >> 1 : 6'b100000);
-    assign kept       = seen_q[1] ? D : (D & ~trial);
-    assign at_end     = (kept == 6'd0) || (kept == 6'd63);
+    assign hit = seen_q[1];                         // a pulse in the window
+    assign fin = &cnt[6:5];                         // counts 96 and up: final code only
 
+    // the bit on trial is D's lowest set bit; D[0] set: the last step
+    always_comb begin
+        below[1] = 1'b0;                            // a set bit under k, D[0] aside
+        for (int k = 1; k < 6; k++) below[k+1] = below[k] | D[k];
+        at_end = D[0] & (hit ? &D[5:1] : ~below[6]);
+        back   = ~at_end;                           // one code back
+        if (!D[0]) begin                            // drop or keep, try the next bit
+            for (int k = 1; k < 6; k++)
+                next_d[k] = (D[k] & (hit | below[k]))
+                          | (~D[k] & ~below[k] & ((k == 5) ? 1'b1 : D[k+1]));
+            next_d[0] = D[1];
+        end else begin                              // the code less one, 0 and 63 stay
+            for (int k = 1; k < 6; k++)
+                next_d[k] = D[k] ^ (back & ~hit & ~below[k]);
+            next_d[0] = hit ^ back;
+        end
+    end
+
+    // the final code's counts keep ERR in cnt[2]
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
             cnt   <= PRE_FIRST;
-            step  <= PRE_STEP;
             D     <= 6'd0;
-            err_q <= 1'b0;
             clr   <= 1'b1;
             HOLD  <= 1'b1;
             DONE  <= 1'b0;
-        end else if (!DONE) begin
-            cnt <= (cnt == LAST) ? 7'd0 : cnt + 7'd1;
-            if (step == FIN_STEP) begin
-                if (cnt == OPEN) begin
+        end else begin
+            cnt <= cnt + {6'd0, ~DONE};             // stops once DONE
+            if (fin) begin
+                if (cnt[0]) begin
                     HOLD <= 1'b0;
                     DONE <= 1'b1;
                 end
-            end else if (cnt == LAST) begin         // seen_q[1] holds the flag at the window's end
+            end else if (cnt == LAST) begin         // hit holds the flag at the window's end
                 clr  <= 1'b1;                       // cleared after HOLD rose
-                step <= step + 3'd1;
-                if (trial[0]) begin
-                    D     <= at_end ? kept : kept - 6'd1;
-                    err_q <= at_end;
-                end else
-                    D <= kept | next_trial;
-            end else if (trying) begin
+                D    <= next_d;
+                cnt  <= D[0] ? {4'b1111, at_end, 2'b00} : 7'd0;
+            end else begin
                 if (cnt == 7'd0)  clr  <= 1'b0;    // released one cycle before the window
                 if (cnt == OPEN)  HOLD <= 1'b0;
                 if (cnt == CLOSE) HOLD <= 1'b1;
@@ -95,6 +100,6 @@ module tomeli_cal (
         end
 
     assign SHORT = ~DONE;
-    assign ERR   = err_q & DONE;
+    assign ERR   = cnt[2] & DONE;
 
 endmodule

@@ -12,6 +12,7 @@ XM2  a  VREF tail VSS sg13_lv_nmos w=1u l=1u           $ VREF side on the diode:
 XM1  o  VIN  tail VSS sg13_lv_nmos w=1u l=1u           $ VIN side; 1 um2 for sigma(VT) 3.9 mV
 XM1H h  VIN  tail VSS sg13_lv_nmos w=1.5u l=1u         $ hysteresis: VIN side 2.5x, n*UT*ln2.5 = 30 mV
 XSH  o  f    h    VSS sg13_lv_nmos w=0.15u l=0.13u     $ switch for XM1H, minimum size to load o little
+XSHP o  pb   h    VDD sg13_lv_pmos w=0.15u l=0.13u     $ its PMOS half: o near 0.6 V at slow leaves the NMOS under VT
 XM3  a  a VDD VDD sg13_lv_pmos w=0.5u l=0.15u          $ diode load; short for low gain, so o lags little
 XM4  o  a VDD VDD sg13_lv_pmos w=0.5u l=0.15u          $ mirror output, same as XM3
 * ---- stage 2: PMOS common source on o

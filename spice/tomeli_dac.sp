@@ -1,16 +1,42 @@
 * Trim DAC, six bits (tomeli_dac)
 
-* unit sink: six series W=0.75u L=10u on one gate, W/L = 1/80, 45 um2: 0.5 LSB at 3 sigma on
-* the carry needs more than 30 um2 at 0 C (doc/attempts/dac_dnl-1.md); 13 nA per square at 1.1 nA,
-* weak inversion; series gates in weak inversion act as one long device
+* unit sink: eight series W=0.75u L=10u on one gate, W/L = 1/107, 60 um2: the carry's sigma was
+* 0.163 LSB with 45 um2 at 0 C, one sample in 30 past 0.5 LSB (doc/attempts/dac_dnl-3.md); 10 nA
+* per square at 1.1 nA, weak inversion; series gates in weak inversion act as one long device
 .subckt tomeli_dac_unit D G S
 xs0 D  G n1 S sg13_lv_nmos w=0.75u l=10u
 xs1 n1 G n2 S sg13_lv_nmos w=0.75u l=10u
 xs2 n2 G n3 S sg13_lv_nmos w=0.75u l=10u
 xs3 n3 G n4 S sg13_lv_nmos w=0.75u l=10u
 xs4 n4 G n5 S sg13_lv_nmos w=0.75u l=10u
-xs5 n5 G S  S sg13_lv_nmos w=0.75u l=10u
+xs5 n5 G n6 S sg13_lv_nmos w=0.75u l=10u
+xs6 n6 G n7 S sg13_lv_nmos w=0.75u l=10u
+xs7 n7 G S  S sg13_lv_nmos w=0.75u l=10u
 .ends tomeli_dac_unit
+
+* level shift: twenty series W=0.15u L=4u on D, W/L = 1/533: 1 LSB in deep weak inversion
+.subckt tomeli_dac_shift D S B
+xs0 D D n1 B sg13_lv_nmos w=0.15u l=4u
+xs1 n1 D n2 B sg13_lv_nmos w=0.15u l=4u
+xs2 n2 D n3 B sg13_lv_nmos w=0.15u l=4u
+xs3 n3 D n4 B sg13_lv_nmos w=0.15u l=4u
+xs4 n4 D n5 B sg13_lv_nmos w=0.15u l=4u
+xs5 n5 D n6 B sg13_lv_nmos w=0.15u l=4u
+xs6 n6 D n7 B sg13_lv_nmos w=0.15u l=4u
+xs7 n7 D n8 B sg13_lv_nmos w=0.15u l=4u
+xs8 n8 D n9 B sg13_lv_nmos w=0.15u l=4u
+xs9 n9 D n10 B sg13_lv_nmos w=0.15u l=4u
+xs10 n10 D n11 B sg13_lv_nmos w=0.15u l=4u
+xs11 n11 D n12 B sg13_lv_nmos w=0.15u l=4u
+xs12 n12 D n13 B sg13_lv_nmos w=0.15u l=4u
+xs13 n13 D n14 B sg13_lv_nmos w=0.15u l=4u
+xs14 n14 D n15 B sg13_lv_nmos w=0.15u l=4u
+xs15 n15 D n16 B sg13_lv_nmos w=0.15u l=4u
+xs16 n16 D n17 B sg13_lv_nmos w=0.15u l=4u
+xs17 n17 D n18 B sg13_lv_nmos w=0.15u l=4u
+xs18 n18 D n19 B sg13_lv_nmos w=0.15u l=4u
+xs19 n19 D S B sg13_lv_nmos w=0.15u l=4u
+.ends tomeli_dac_shift
 
 .subckt tomeli_dac VDD VSS OUT D0 D1 D2 D3 D4 D5 IREF
 *
@@ -28,17 +54,22 @@ xma6 ma5 IREF VSS VSS sg13_lv_nmos w=1.1u l=8u
 * 1.5 uA per square); it sets the LSB scale only, so its 10 um^2 need not match anything
 xpa vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
 *
-* ---- sink reference: PB (4 LSB) into NB, the diode of 4 sink units -> VBN ----
+* ---- sink reference: PB (4 LSB) into NB at the sinks' drain level -> VBN ----
 * PB: two series copies of PA = W/L halved = 4 LSB; cascoded so its VSD (and the LSB) does not
 * move with VDD
 xpb1 zb vbp pb1 VDD sg13_lv_pmos w=1u l=10u
 xpb2 pb1 vbp VDD VDD sg13_lv_pmos w=1u l=10u
-xcpb vbn vcp zb VDD sg13_lv_pmos w=0.15u l=2u m=4
-* NB: four unit sinks as a diode, separate instances (the LSB is their mean, not one draw)
-xnb0 vbn vbn VSS tomeli_dac_unit
-xnb1 vbn vbn VSS tomeli_dac_unit
-xnb2 vbn vbn VSS tomeli_dac_unit
+xcpb nbt vcp zb VDD sg13_lv_pmos w=0.15u l=2u m=4
+* NB: three unit sinks under a cascode on VCN, as the bits sit, so at the sinks' VDS (a diode's
+* VDS = VGS is under 3 UT at ff, 70 C, and its copies then rose 2 %/10 C), and one unit diode
+* on VBN that takes the level shift's current
+xnb0 nbx vbn VSS tomeli_dac_unit
+xnb1 nbx vbn VSS tomeli_dac_unit
+xnb2 nbx vbn VSS tomeli_dac_unit
 xnb3 vbn vbn VSS tomeli_dac_unit
+xcnb nbt vcn nbx VSS sg13_lv_nmos w=0.15u l=4u m=3
+* level shift: VBN = NBT - VGS(XLS), 0.13 V at ff, 70 C: NB's cascode keeps about 3 UT
+xls nbt vbn VSS tomeli_dac_shift
 *
 * ---- fixed source: 32 LSB into OUT, taken from VBN itself ----
 * NC: four unit sinks on VBN at the sinks' own drain level (cascode m=4 on VCN), so the source
@@ -70,9 +101,9 @@ xcp OUT vcp z VDD sg13_lv_pmos w=0.15u l=2u m=32
 * ---- NMOS cascode bias VCN: replica cascode on a PTAT level VM of about 5 UT ----
 * VM must keep the sinks saturated (> 4 UT) at every corner yet leave the cascodes 0.15 V at
 * OUT = 0.3 V; a VT-tracking level cannot do both (unit VGS spans 0.15 to 0.26 V over corners),
-* so VM comes from a self-cascode: bottom = one unit (S1 = 1/80), top W=7.5u L=10u (S2 = 3/4), both
+* so VM comes from a self-cascode: bottom = one unit (S1 = 1/107), top W=7.5u L=10u (S2 = 3/4), both
 * in L=10u segments (same VT); the replica's current I2 also flows in the bottom device, so in weak
-* inversion VM = UT ln(1 + (S2/S1)(1 + I2/I1)) = UT ln(121), about 5 UT
+* inversion VM = UT ln(1 + (S2/S1)(1 + I2/I1)) = UT ln(162), about 5 UT
 * PC, PD: W/L = 0.5u/40u, 1/8 of PA's: about 1.2 LSB each (narrow-width); bias only
 xpc1 vcn vbp pc1 VDD sg13_lv_pmos w=0.5u l=10u
 xpc2 pc1 vbp pc2 VDD sg13_lv_pmos w=0.5u l=10u

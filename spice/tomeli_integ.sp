@@ -4,7 +4,7 @@
 XP0   ILVL ILVL VDD VDD sg13_lv_pmos w=1u l=4u        $ 50 nA diode, L=4u for mirror matching; 0.83 V at tt
 * ---- VREF branch: 100 nA through rppd on a 2-unit replica of the level ----
 XPR1  VREF ILVL VDD VDD sg13_lv_pmos w=1u l=4u m=2    $ 2 units of XP0 = 100 nA (R sets dV = I R)
-XRR   VREF LR VSS rppd w=0.5u l=60u b=95              $ 2.96 Mohm: rppd (+-10%, 170 ppm/K) for dV spread <= 15%
+XRR   VREF LR VSS rhigh w=0.5u l=45u b=19             $ 2.96 Mohm: rhigh, -2300 ppm/K, near the Gm's -2.8 %/10 C
 XLR   VSS VSS LR VDD sg13_lv_pmos w=8u l=0.25u m=2    $ replica of the level: 2 units at 50 nA each
 XCR   VREF VSS cap_cmim w=18u l=18u                   $ 0.49 pF: with R, 1.5 us filter against comparator kicks
 * ---- VRST idle holder ----

@@ -15,14 +15,14 @@ window_67#CLOSE      = 7'd67;#CLOSE      = 7'd68;
 prehold_31#PRE_FIRST  = 7'd39;#PRE_FIRST  = 7'd40;
 prehold_33#PRE_FIRST  = 7'd39;#PRE_FIRST  = 7'd38;
 hold_1#OPEN       = 7'd1;#OPEN       = 7'd0;
-no_step_back#at_end ? kept : kept - 6'd1#kept
-no_err_at_63#(kept == 6'd0) || (kept == 6'd63)#(kept == 6'd0)
-err_before_done#assign ERR   = err_q & DONE;#assign ERR   = err_q;
-decision_inverted#seen_q[1] ? D : (D & ~trial)#seen_q[1] ? (D & ~trial) : D
-one_flop_synchroniser#assign kept       = seen_q[1]#assign kept       = seen_q[0]
+no_step_back#back   = ~at_end;#back   = 1'b0;
+no_err_at_63#hit ? &D[5:1] : ~below[6]#hit ? 1'b0 : ~below[6]
+err_before_done#assign ERR   = cnt[2] & DONE;#assign ERR   = cnt[2] & fin;
+decision_inverted#assign hit = seen_q[1];#assign hit = ~seen_q[1];
+one_flop_synchroniser#assign hit = seen_q[1];#assign hit = seen_q[0];
 release_not_synchronised#assign rst_n = rst_q[1];#assign rst_n = RST_N;
 done_not_reset#            DONE  <= 1'b0;#
-awake_when_done#        end else if (!DONE) begin#        end else begin
+awake_when_done#cnt <= cnt + {6'd0, ~DONE};#cnt <= cnt + 7'd1;
 M
 )
 

@@ -173,7 +173,7 @@ module tb_logic;
 `ifdef NETLIST
         return {D, HOLD, DONE};
 `else
-        return {dut.cnt, dut.step, dut.err_q, dut.clr, dut.seen, dut.seen_q, dut.rst_q,
+        return {dut.cnt, dut.clr, dut.seen, dut.seen_q, dut.rst_q,
                 dut.D, dut.HOLD, dut.DONE};
 `endif
     endfunction

@@ -45,6 +45,12 @@ class Figures(unittest.TestCase):
         with self.assertRaises(RecordError):
             records.figures("vref_v = 0.67\n", ("vref_v", "vrst_v"))
 
+    def test_transient_op_fails(self):
+        with self.assertRaises(records.RecordError):
+            records.figures("Warning: source stepping failed\nNote: Transient op started\n"
+                            "Note: Transient op finished successfully\nicode_1_na = 3.9\n",
+                            ("icode_1_na",))
+
     def test_two_values_fail(self):
         with self.assertRaises(RecordError):
             records.figures("x = 1\nx = 2\n")

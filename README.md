@@ -3,7 +3,7 @@
 Tomeli is an analog, mixed-signal IP for a battery-powered radio SoC: it turns the drop across an
 external 50 ohm high-side shunt into one output pulse per 3 nC of load charge, for loads of 10 uA
 to 1 mA, on 1.08 to 1.32 V and 0 to 70 C, drawing under 3.5 uA, and cancels its own offset at
-power-up. It is built from the kit's 1.2 V sg13_lv devices, cap_cmim and rppd; circuits are
+power-up. It is built from the kit's 1.2 V sg13_lv devices, cap_cmim and rhigh; circuits are
 hand-written SPICE subcircuits (spice/), benches are plain ngspice decks (benches/), and the
 transconductor core is drawn by a klayout.db script (layout/).
 
@@ -12,8 +12,9 @@ State: every block is built. The analog front end is transistors, with the trans
 the calibration logic tomeli_cal is synthesisable SystemVerilog with a self-checking bench, a
 reset test and the kit's stock OpenROAD flow; a Python error model (doc/model.md) takes its
 parameters from transistor runs at each corner and mismatch sample and judges the residual and
-relative-error rows; doc/datasheet.md is the user's guide. Open: the relative error at fast (one mismatch sample of
-30 at 13.1 % against 12 %), and the items of signoff/pending.
+relative-error rows; doc/datasheet.md is the user's guide. Every row of the specification is
+met except two bias-copy rows (missed after three recorded attempts) and two stretch rows; the
+plan's own targets not yet met are in signoff/pending.
 
 ## Block diagram
 
@@ -48,42 +49,44 @@ parameters that the same run simulates on those transistors; the logic rows are 
 
 | row (limit) | bench | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.93% | -1.21% | -0.43% | met, extracted |
-| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.93 nC at 100 uA, 3.28 nC at 1 mA | | | met |
-| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.93 / 3.28 nC | 3.31 / 3.75 nC | 2.62 / 2.99 nC | met |
-| comp_delay (200 ns) | comp | 37 ns | 47 ns | 31 ns | met (schematic comparator) |
-| isupply at 1 mA, typical (3.5 uA) | conv | 2.34 uA | | | met |
-| isupply_stretch (2.0 uA, stretch) | conv | 2.34 uA | | | missed (stretch; one recorded attempt) |
-| startup: first pulse after HOLD falls (150 us) | startup | 34.8 us | 38.8 us | 32.2 us | met |
-| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.38 to 2.58 nA | 1.44 to 2.69 nA | 1.38 to 3.02 nA | met |
-| rel_error: 50 uA to 1 mA after the fit, held 10 C (12 %, 30 samples) | model | at most 10.2 % | at most 9.8 % | **13.1** (one sample of 30; the rest at most 11.3) % | missed at fast by one sample (pending, four attempts) |
-| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 28 to 54 % | 13 to 54 % | 14 to 86 % | missed (stretch; noise estimate and drift) |
-| model_agreement: model against transistors at 100 uA (+-5 %) | agree | +0.28 % | +0.60 % | +0.22 % | met |
+| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.90% | -1.20% | -0.45% | met, extracted |
+| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.94 nC at 100 uA, 3.29 nC at 1 mA | | | met |
+| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.94 / 3.29 nC | 4.07 / 4.56 nC | 1.97 / 2.27 nC | met |
+| comp_delay (200 ns) | comp | 49 ns | 56 ns | 47 ns | met (schematic comparator) |
+| isupply at 1 mA, typical (3.5 uA) | conv | 2.33 uA | | | met |
+| isupply_stretch (2.0 uA, stretch) | conv | 2.33 uA | | | missed (stretch; one recorded attempt) |
+| startup: first pulse after HOLD falls (150 us) | startup | 35.7 us | 47.6 us | 26.1 us | met |
+| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.30 to 2.75 nA | 1.52 to 2.59 nA | 1.10 to 2.72 nA | met |
+| rel_error: 50 uA to 1 mA after the fit, held 10 C (12 %, 30 samples) | model | at most 7.3 % | at most 7.2 % | at most 10.3 % | met |
+| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 27 to 56 % | 13 to 41 % | 22 to 79 % | missed (stretch; noise estimate and drift) |
+| model_agreement: model against transistors at 100 uA (+-5 %) | agree | -2.23 % | -0.57 % | -3.09 % | met |
 | logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | met, RTL |
-| flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.40 / 0.14 ns (slow / fast) | | | met, routed |
+| flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.45 / 0.15 ns (slow / fast) | | | met, routed |
 | core drawn: DRC, LVS | core.toml | | | | clean |
-| core area goal (10,000 um2) | core.toml | 12,291 um2 | | | missed (pending) |
-| core_ioff, core_reach (30 samples) | core_mm | | | 3 sigma -20.7 / +15.5 nA (worst corner); margin 15.7 LSB or more | met, schematic |
-| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples) | dac_mm | | | carry -0.45..+0.32 LSB, LSB 0.98..1.29 nA, monotonic | met, schematic |
-| comp_release, comp_hyst (30 samples) | comp_mm | | | VTH- - VRST >= 219 mV, hysteresis 21..40 mV | met, schematic |
+| core area goal (10,000 um2) | core.toml | 14,057 um2 | | | missed (pending) |
+| core_ioff, core_reach (30 samples) | core_mm | -17.5 / +13.6 nA | -18.0 / +13.2 nA | -15.7 / +13.5 nA | met (3 sigma; margin 18.5 LSB or more), schematic |
+| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples) | dac_mm | | | carry -0.33..+0.37 LSB, LSB 0.96..1.18 nA, monotonic | met, schematic |
+| comp_release, comp_hyst (30 samples) | comp_mm | | | VTH- - VRST >= 148 mV, hysteresis 26..42 mV | met, schematic |
 | bias_copies_ilvl / igm / icmp (2% at 3 sigma) | bias_mm | | | 1.6% / 2.7% / 2.9% | ILVL met; IGM, ICMP missed after three attempts |
-| pulse_quiet_in_hold / pulse_after_hold | hold | 0 / 3 | 0 / 2 | 0 / 3 | met |
-| calibrated code / residual, the benches' own search | conv and all | 30 / 1.78 nA | 29 / 2.19 nA | 31 / 2.01 nA | |
+| pulse_quiet_in_hold / pulse_after_hold | hold | 0 / 3 | 0 / 2 | 0 / 4 | met |
+| calibrated code / residual, the benches' own search | conv and all | 30 / 1.73 nA | 29 / 2.09 nA | 31 / 1.99 nA | |
 | planted faults (triode gates; DAC bit 0 in the layout; DAC reference stack; logic counter) | faults | | | | all four caught |
 
-Other figures of the same run: the model's transconductance 3.52 to 4.20 uS over the 90 samples,
+Other figures of the same run: the model's transconductance 3.53 to 4.23 uS over the 90 samples,
 its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.4 to 2.8 %, the offset the
-calibration reaches 7.5 mV or more; conv at 100 uA / 1 mA: pulse frequency 34.2 / 305 kHz at tt, reset
-width 71 to 85 ns, VINT at switch opening less the static VRST 0.25 / 1.40 mV at tt, 6.5 / 7.6 mV at slow, 0.36 / 0.92 mV at fast. One power-up calibration is
-recorded on transistors at slow with offsets of both signs (doc/calibration_record.md: codes 48
-and 11 as predicted, DONE at 13.93 ms, residual 1.98 and 1.78 nA). The datasheet is
+calibration reaches 7.8 mV or more; conv at 100 uA / 1 mA: pulse frequency 34.0 / 304 kHz at tt,
+reset width 71 to 82 ns, VINT at switch opening less the static VRST 0.32 / 1.45 mV at tt, 7.4 /
+8.9 mV at slow, -0.16 / 1.06 mV at fast. One power-up calibration is recorded on transistors at
+slow with offsets of both signs (doc/calibration_record.md: codes 47 and 9, DONE at 13.93 ms,
+residual 3.03 and 3.32 nA; at -5 mV one code below the static search, signoff/pending
+ramp-top-slow). The datasheet is
 doc/datasheet.md; the crossings of the ranges are in doc/crossings.md; the review findings and
 what covers them in doc/design_review.rst; design failures in doc/notes/; attempts at missed
 rows in doc/attempts/; each block's figures in doc/design.md. The drawn core:
 
 ![tomeli_core layout](doc/tomeli_core.png)
 
-doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout`; 75.2 x 163.4 um, the
+doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout`; 75.7 x 185.7 um, the
 DAC array below, the Gm and switches above.
 
 ## Set-up
@@ -98,7 +101,7 @@ OpenROAD-flow-scripts at `$FLOW_HOME` (the logic's flow), and **signoff**, this 
                   # core extracted) at typical, 100 uA load; prints the calibrated code, the pulse
                   # count (pulses) and the charge per pulse (q_nc, in nC)
     make test     # the project's tests: measurement code, the error model, the logic bench's
-                  # reader and planted RTL bugs, the flow's report reader
+                  # reader, planted RTL bugs and leakage sum, the flow's report reader
 
 `make signoff` runs `signoff run` on every configuration in signoff/ (signoff/core.toml: the
 drawn core's DRC, LVS, extraction and its row; signoff/tomeli.toml: every row of the

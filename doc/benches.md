@@ -34,7 +34,9 @@ Comparator delay on the real 1 mA ramp, and its static thresholds.
     Instance 2: a second tomeli_bias, tomeli_integ (RST low: it only makes VREF) and tomeli_comp,
     whose VIN is its own VREF plus a ramp through 10 kohm: -90 mV, up to +50 mV, down to -80 mV
     at 5 mV/us, so it starts below VTH- and brackets both thresholds at every corner (F2).
-    Prints: vth_hi, vth_lo  instance 2's VIN when its RST rises / falls through VDD/2
+    Prints: vth_hi, vth_lo  instance 2's ramp (the source's side of the 10 kohm, which the
+                            hysteresis switch's kick does not reach) when its RST rises / falls
+                            through VDD/2
             hyst_mv         vth_hi - vth_lo; the run stops unless it lies in 15 to 60 mV
             delay_ns        instance 1's second ramp: VINT crossing its own threshold (its
                             VREF plus vth_hi less instance 2's VREF) to RST rising through
@@ -43,6 +45,9 @@ Comparator delay on the real 1 mA ramp, and its static thresholds.
 ## comp_mm
 
 Comparator thresholds against VREF and the static VRST, for mismatch samples.
+
+    As instance 2 of comp: the ramp (-120 mV to +80 mV to -100 mV about VREF at 5 mV/us) is read
+    on the source's side of its 10 kohm.
 
 ## conv
 
@@ -81,6 +86,27 @@ Trim DAC steps, bit weights and carry DNL from twelve operating points.
     XMR) fed 50 nA by a source behind 1 Gohm. The code comes through kit inverters (sg13g2_inv_1)
     from the sources vw1..vw32 (the complements of the bits), which the measurement alters
     between operating points (benches/meas/dac_mm.ctl).
+
+## dac_startup (block bench)
+
+Trim DAC power-up from a supply ramp, against its DC operating point (doc/notes/dac-startup.md).
+Not a row of signoff/tomeli.toml: `benches/block/run.sh dac_startup [CORNER VDD TEMP]`.
+
+    tomeli_dac alone, OUT held at 0.5 V, IREF from a kit NMOS diode W=1u L=8u fed an ideal
+    50 nA (as the Gm's reference). The code comes through six kit inverters (sg13g2_inv_1) on
+    the same VDD, their inputs from E sources on VDD (so they follow the ramp).
+    Codes 1, 32 and 63: the default operating point, then VDD and IGM ramp together from 0 in
+    1000 us and in 10 us, each followed by 2 ms at full supply; the transients start with uic
+    (every node at 0). Then, at full supply from t = 0, a 2 ms transient from the operating point
+    that source stepping finds (noopiter, gminsteps=0).
+    Prints: i_op_code0_na, band_na (1 % of it), i_op_code<c>_na
+            i_code<c>_ramp<r>us_na   mean over the run's last 0.2 ms; di_...: less i_op
+            tset_code<c>_ramp<r>us_us  last entry into the band about i_op, from the ramp's end
+                                   (the run fails if the current never enters it)
+            idd_code<c>_ramp<r>us_ua   VDD current of the DAC and the six inverters, same window
+            di_code<c>_srcstep_start_na, di_code<c>_srcstep_end_na  at t = 0 and over the
+                                   last 0.2 ms, less i_op
+    The control block only does arithmetic on ngspice's own meas results (avg, find, when).
 
 ## flow
 
@@ -145,7 +171,8 @@ The error model (rows residual, rel_error, rel_error_10u, residual_nominal); doc
     then the calibration, the two-point fit at 50 uA and 1 mA, and the error at T +- 10 C.
     Prints: code, cal_err, residual_na, err_pct, err10_pct, err_<load>u_pct, q_<load>u_nc,
             reach_mv, drift_na, noise_pct (estimate from .noise), and the parameters it used
-            (gm_us, cint_pf, swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...)
+            (gm_us, cint_pf, swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...),
+            op_relaxed (decks run again with reltol 1e-3 after ngspice's transient fallback)
 
 ## startup
 

@@ -13,24 +13,21 @@ design review and case 1 of doc/design_review.rst on the logic side. Run once ou
 Configuration benches/record.toml (outside signoff/, no limit), deck benches/record/calrec.sp,
 measurement benches/record/calrec.ctl (tests: tests/cases/record_*.sp, run by `make test`).
 The GDS of `make layout` was in place (build/gds/tomeli_core.gds). Both runs ran side by side,
-one core each: +5 mV in 54 minutes, -5 mV in 44 minutes. The first -5 mV run, at a 200 ns largest
-step, stopped at 9.143 ms with "timestep too small"; cause and fix in
-doc/notes/calrec-slow-trip.md. A +5 mV run at 200 ns ran through and printed the same counts,
-codes, times, capacitance and residual as the one below to the digits shown.
+one core each, beside a whole sign-off run on six: +5 mV in 47 minutes, -5 mV in 38 minutes.
+Earlier records on earlier netlists (codes 48 and 11, residuals 1.98 and 1.78 nA) are replaced by
+this one.
 
-Netlist: the front end as committed in 3bf4aeb, before the Gm's NMOS cascodes grew for the fast
-corner (XCN1 4u/2u and XCN2 4u/2u then; 24u/4u and 12u/4u now, doc/attempts/rel_error-4.md).
-The runs were not repeated on the present core: a rerun was started and stopped unfinished to
-free the machine for the sign-off run. The change moves the core's output conductance at slow
-from about -2.9 to -2.1 nS (model bench) and leaves the logic, the DAC and the bias tree, which
-R3, R4 and case 1 concern, as they were.
+Netlist: the front end as committed with this record: the DAC with eight-series units and NB
+under a cascode with its level shift (doc/notes/dac-diode-tempco.md), VREF's resistor in rhigh
+(doc/attempts/rel_error-6.md), the comparator's hysteresis switch as a transmission gate
+(doc/notes/comp-hyst-switch.md), the Gm's NMOS cascodes of doc/attempts/rel_error-4.md.
 
 Corner: slow of signoff/tomeli.toml: ss, 1.08 V, 0 C, res, cap and hbt wcs.
 
 View: tomeli_afe on transistors, with tomeli_core (input switches, Gm, trim DAC) **extracted**
 from its layout (Magic, C only, as signoff/tomeli.toml does with its [[cell]] layout key) and
 tomeli_bias, tomeli_integ and tomeli_comp **schematic** with their estimated wire loads. The
-logic is **RTL**: rtl/tomeli_cal.sv (md5 b53cb354) compiled by Icarus Verilog 13.0 into the run
+logic is **RTL**: rtl/tomeli_cal.sv (md5 4532aea4) compiled by Icarus Verilog 13.0 into the run
 folder and run inside ngspice-45 through the XSPICE d_cosim model (simulation "ivlng"). No
 figure comes from a model.
 
@@ -75,43 +72,53 @@ released at 0.05 ms.
 
 | figure | +5 mV | -5 mV |
 |---|---|---|
-| large-signal Gm over 0..vos, code 32, OUT at mid-ramp (gm_us) | 4.019 uS | 4.023 uS |
-| planted current into VINT (ioff_na) | +20.09 nA | -20.12 nA |
-| static search on the trim fixture: code, residual at mid-ramp | 48, 2.00 nA | 11, 1.75 nA |
+| large-signal Gm over 0..vos, code 32, OUT at mid-ramp (gm_us) | 4.007 uS | 4.012 uS |
+| planted current into VINT (ioff_na) | +20.04 nA | -20.06 nA |
+| static search on the trim fixture: code, residual at mid-ramp | void (49, 17.76 nA: read from ngspice's transient fallback, below) | 10, 2.28 nA |
 | first trial bit set, D5 rising (set5_ms) | 1.048 ms | 1.048 ms |
 | bit-5 window opens, HOLD's first fall (w5_ms) | 1.109 ms | 1.109 ms |
-| pulses in the windows of bits 5, 4, 3, 2, 1, 0 | 52, 5, 0, 0, 0, 2 | 0, 0, 13, 1, 0, 0 |
-| code from those counts, with the step back (code_counts) | 48 | 11 |
-| code on D5..D0 at the end (rec_code) | 48 | 11 |
+| pulses in the windows of bits 5, 4, 3, 2, 1, 0 | 41, 3, 0, 0, 0, 0 | 0, 0, 9, 0, 4, 0 |
+| code from those counts, with the step back (code_counts) | 47 | 9 |
+| code on D5..D0 at the end (rec_code) | 47 | 9 |
 | DONE rising (done_ms); SHORT falling, once (short_fall_ms) | 13.926 ms; 13.926 ms | 13.926 ms; 13.926 ms |
 | ERR at the end | 0 | 0 |
 | PULSE rises while HOLD was high, power-up to DONE (hold_pulses) | 0 | 0 |
-| bias nodes within 0.3 mV of their final value from: IGM, DAC VBN, DAC VP2 | 0.034, 0.733, 0.727 ms | 0.034, 0.665, 0.663 ms |
-| margin to the first trial bit (bias_margin_ms) | 0.314 ms | 0.383 ms |
-| VBN, VP2 at the bit-5 window's opening, less their final values | +1.90, -2.02 mV | +2.09, -2.21 mV |
-| VINT's capacitance from the 4 nA step (c_pf) | 2.329 pF | 2.339 pF |
-| residual: net current into VINT at mid-ramp after DONE (rec_ires_na) | 1.98 nA | 1.78 nA |
+| last time a bias node was 0.3 mV from its value 1 us before D5 rose: IGM, DAC VBN, DAC VP2 | 0.034, 1.047, 0.990 ms | 0.034, 0.990, 0.930 ms |
+| margin to the first trial bit (bias_margin_ms) | 0.001 ms | 0.057 ms |
+| VBN, VP2 at the bit-5 window's opening, less their values before D5 | +2.82, -2.99 mV | +3.00, -3.18 mV |
+| VINT's capacitance from the 4 nA step (c_pf) | 2.456 pF | 2.399 pF |
+| residual: net current into VINT at mid-ramp after DONE (rec_ires_na) | 3.03 nA | 3.32 nA |
 
-The pulse times and the node values quoted below were read from each run's calrec.raw with
-ngspice `meas` (`load calrec.raw`, PULSE rising through 0.54 V), outside the deck:
+Pulse times and node values below were read from each run's calrec.raw outside the deck
+(ngspice `load`, `wrdata` of PULSE, HOLD, VINT, VREF and VBN, then a short Python reading;
+PULSE and HOLD through 0.54 V):
 
-- +5 mV. Bit 5 (code 32, about +20 nA): the first pulse 39 us after the window opens, then every
-  37.94 us at first and 38.06 us from the fifth period on. Bit 4 (code 48): first pulse after
-  410 us, then every 379.5 us. Bit 0 (code 49): pulses 965 us after the opening and 936 us
-  later. After DONE (code 48, zero load): pulses 395 us after DONE and 379.5 us later, then
-  every 123 us with the 4 nA step.
+- +5 mV. Bit 5 (code 32, about +20 nA): the first pulse 50 us after the window opens, then every
+  47.9 us. Bit 4 (code 48): pulses 693, 1310 and 1926 us after the opening (617 us apart). Bits
+  3 to 0 (codes 56, 52, 50, 49): none; in bit 0's window VINT rose to 0.765 V, 52 mV under VREF.
+  After DONE (code 47, zero load): pulses 359 us after DONE and 341 us later, then every 134 us
+  with the 4 nA step.
 - -5 mV. Bits 5 and 4 (codes 32 and 16, net current below zero): no pulse; VINT stays at
-  VRST. Bit 3 (code 8): first pulse after 158 us, then every 147.7 us. Bit 2 (code 12): one
-  pulse, 1.626 ms after the opening, 0.39 ms before the window closes: VINT creeps up to VTH+
-  (the top of the ramp at slow is flat, doc/notes/calrec-slow-trip.md). After DONE (code 11): a
-  pulse 449 us after DONE and the next 427.5 us later.
+  VRST. Bit 3 (code 8): first pulse after 253 us, then every 214 us (9 in the window). Bit 2
+  (code 12): none; VINT reached 0.643 V. Bit 1 (code 10): pulses from 470 us, every 447 us (4).
+  Bit 0 (code 11): none; VINT crept to 0.802 V, 15 mV under VREF and about 12 mV under VTH+.
+  After DONE (code 9): a pulse 319 us after DONE and the next 288 us later.
+- VBN, the DAC's sink gate line: 225.66 mV at 1.0 ms, 226.04 to 226.14 mV from 1.5 ms to the
+  end between kicks (a settled value of about 226.1 mV): at D5's rise it was still 0.4 to 0.45 mV
+  low, about 1.3 % on every unit sink and on the source.
 
-Both recorded searches end on the code of the static search at the same corner with the same
-planted current (48 and 11), so the transient effects below did not change a decision at these
-two offsets. The residuals, 1.98 and 1.78 nA with everything on VINT, agree with the fixture's
-2.00 and 1.75 nA (core only, OUT held at mid-ramp) within 0.03 nA, and lie inside the 0.5 to
-4 nA of the residual row (a row of the model; these are transistor figures); the zero-load pulse
-period after DONE is 380 to 430 us.
+At -5 mV the recorded search ends one code below the static search at the same corner with the
+same planted current (9 against 10), and its residual is one LSB higher (3.32 nA against 2.28
+nA): in code 11's window the net current at mid-ramp, about 1.2 nA by the static search, did
+not carry VINT to VTH+ in 2.01 ms. The net current into VINT falls at the ramp's top at slow
+(signoff/pending ramp-top-slow, doc/notes/calrec-slow-trip.md); with VREF's resistor in rhigh
+the top at slow is now 0.81 V against 0.75 V, and the Gm's PMOS cascodes have less room under a
+1.08 V supply. At +5 mV the static search read its ops from ngspice's transient fallback (two
+"Transient op" notes in the run's log; a rerun of stage 2 with reltol 1e-3 gave the same), so
+its code 49 and 17.76 nA are no operating point (doc/notes/model-transient-op.md) and the
+recorded code 47 has no static code to compare with. Both residuals lie inside the 0.5 to 4 nA
+of the residual row (a row of the model; these are transistor figures); the zero-load pulse
+period after DONE is 290 to 340 us.
 
 ### What R3 shows on this run
 
@@ -120,35 +127,33 @@ high from the supply ramp through the 1 ms pre-hold (HOLD and SHORT at 1.080 V f
 between windows, and SHORT falls once, together with HOLD's seventh fall and DONE, at 13.926 ms.
 The 150 us start-up row cannot be met from RST_N; it is judged from that release, the state the
 startup bench powers up in (SHORT and HOLD high, both released together). At zero load the first
-pulse after the release comes after the residual's period (395 and 449 us here); the startup bench
+pulse after the release comes after the residual's period (359 and 319 us here); the startup bench
 times it at 100 uA.
 
 ### What R4 shows on this run
 
-The bias tree and the DAC's gate lines settle from power-up well before the first trial bit:
-IGM within 0.3 mV (about 1% of a weak-inversion current) of its final value by 0.034 ms, the
-DAC's sink gate VBN and its source gate VP2 by 0.66 to 0.73 ms, 0.31 to 0.38 ms before D5 is set
-at 1.048 ms and 0.38 to 0.45 ms before the bit-5 window opens at 1.109 ms. The 1 ms pre-hold is
-enough at the slow corner. Without it, at R4's window opening of 0.183 ms, VBN stood at 0.1196 V
-against 0.2171 V settled (+5 mV run's waveform): the sinks would have been far from their
-current.
+The bias tree settles from power-up well before the first trial bit (IGM within 0.3 mV by
+0.034 ms), but the DAC's gate lines only just: VBN and VP2 came within 0.3 mV of their value at
+D5's rise 0.93 to 1.05 ms after power-up, 1 to 118 us before D5 is set at 1.048 ms, and VBN was
+then still 0.4 mV under its settled value (1.3 % on each unit). The earlier DAC (a diode NB, six-
+series units of 45 um2) settled by 0.66 to 0.73 ms; the present one carries about a third more
+gate area on VBN (71 units of 60 um2) behind a reference of a few nA. The 1 ms pre-hold is
+just enough at the slow corner; it has no margin left (signoff/pending dac-vbn-settle).
 
-Found on the way: each code change kicks the DAC's gate lines. When D5 rises VBN jumps +4.1 mV
-(0.21714 V at 1.04 ms, 0.22125 V at 1.06 ms) and VP2 -4.1 mV, and both decay with a time constant
-of about 75 us; at the window's opening VBN is still +1.9 to +2.1 mV off, about 6% on every unit
-sink (n UT is about 32 mV at 0 C). At code 32 the fixed source, taken from VBN through its own
-unit copies, moves with the sinks: the bit-5 window's first period is 37.94 us against 38.06 us
-later, 0.3% of 20 nA. At other codes the kick leaves (code - 32) x LSB x its fraction, largest in
-the first 0.1 to 0.2 ms of a window; it moved no decision here, and the margin it leaves near the
-threshold is not measured (later kicks: VBN -1.6 mV at 3.2 ms when code 16 is set in the -5 mV
-run).
+Each code change kicks the DAC's gate lines. When D5 rises VBN jumps +4.9 mV (225.74 mV at
+1.04 ms, 230.65 mV at 1.06 ms) and VP2 about as much the other way, and both decay with a time
+constant of about 75 us; at the window's opening VBN is still +2.8 to +3.0 mV off, about 9 % on
+every unit sink (n UT is about 32 mV at 0 C), against +1.9 to +2.1 mV with the earlier DAC. At code
+32 the fixed source, taken from VBN through its own unit copies, moves with the sinks. At other
+codes the kick leaves (code - 32) x LSB x its fraction, largest in the first 0.1 to 0.2 ms of a
+window; it was not separated from the ramp-top effect above, and the margin it leaves near the
+threshold is not measured (signoff/pending dac-gate-kick).
 
 ### What case 1 shows on this run
 
 PULSE never rose while HOLD was high, from power-up to DONE, through seven HOLD falls and six
 rises in each run (hold_pulses = 0), and the logic kept exactly the bits whose windows held a
-pulse (code_counts = rec_code in both runs, including the bit-2 window of the -5 mV run with
-its single late pulse). No HOLD edge was counted.
+pulse (code_counts = rec_code in both runs). No HOLD edge was counted.
 
 ## Not done
 
@@ -162,6 +167,8 @@ its single late pulse). No HOLD edge was counted.
   the ramp.
 - The deck probes the DAC's gate lines by the extracted netlist's names (xdut.xc.xdac_vbn,
   xdut.xc.xdac_vp2); with `--schematic` those nets are named otherwise and the run stops.
+- The static search of the +5 mV run is void (transient fallback, above); it was not repeated
+  with another homotopy.
 - d_cosim prints one warning at 1 ns ("output scheduled with impossible delay (-2e-12)"),
   during the supply ramp with RST_N low; in both runs the logic's outputs are those of reset
   from then on, and the warning was not traced further.

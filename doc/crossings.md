@@ -6,6 +6,10 @@ cold at high supply (ff, 0 C, 1.32 V), and passives against transistors (ss with
 ff with res and cap wcs). Every figure is from the schematic unless a row says otherwise, and
 names the command that made it.
 
+These runs are of the netlist of commit 90b2cb0 or earlier (VREF's resistor in rppd, DAC units of
+45 um2 with NB as a plain diode); they were not repeated for the present netlist, whose swing
+spreads wider with the rhigh resistor (doc/design.md, tomeli_integ).
+
 ## tomeli_comp and tomeli_bias
 
 Short benches comp_mm and bias_mm with 30 fixed-seed samples, and the comp bench (whole front end

@@ -72,31 +72,34 @@ build/signoff/tomeli/spec/); **C** = `signoff run signoff/core.toml`; **L** = `b
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|---|
-| charge per pulse | 100 uA, calibrated code | 2.62 (fast) | 2.93 | 3.31 (slow) | nC | S conv, transistors |
-| charge per pulse | 1 mA, calibrated code | 2.99 (fast) | 3.28 | 3.75 (slow) | nC | S conv, transistors |
-| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 2.31 / 2.63 | | 3.59 / 3.96 | nC | S model |
-| pulse rate | 100 uA / 1 mA | | 34.2 / 305 | | kHz | S conv, transistors |
-| relative error after the two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 10.2 / 9.8 / **13.1** | 12 (row) | % | S model (noise estimated) |
-| relative error, 10 uA to 1 mA | 30 samples, all corners | 12.8 | | 86.1 | % | S model (stretch row 25 %, missed) |
-| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.38 | | 2.58 / 2.69 / 3.02 | nA | S model (row 0.5 to 4) |
-| offset-current drift over 10 C | 30 samples, at the calibrated code | -1.06 (fast) | | 0.64 (fast) | nA | S model |
+| charge per pulse | 100 uA, calibrated code | 1.97 (fast) | 2.94 | 4.07 (slow) | nC | S conv, transistors |
+| charge per pulse | 1 mA, calibrated code | 2.27 (fast) | 3.29 | 4.56 (slow) | nC | S conv, transistors |
+| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 1.78 / 2.00 | | 4.40 / 4.96 | nC | S model |
+| pulse rate | 100 uA / 1 mA | | 34.0 / 304 | | kHz | S conv, transistors |
+| relative error after the two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 7.3 / 7.2 / 10.3 | 12 (row) | % | S model (noise estimated) |
+| relative error, 10 uA to 1 mA | 30 samples, all corners | 13.5 | | **78.7** | % | S model (stretch row 25 %, missed) |
+| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.10 (fast) | | 2.75 / 2.59 / 2.72 | nA | S model (row 0.5 to 4) |
+| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.71 (fast) | | 0.49 (slow) | nA | S model |
 | input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.44 | 2.55 | 2.79 | % | S model, estimate from .noise |
-| transconductance | small signal, calibrated code | 3.52 | 3.97 | 4.20 | uS | S model, 90 samples |
-| Gm at 50 mV against small signal | | -1.21 | -0.93 | -0.43 | % | S gm, extracted (row +-10 %) |
-| supply current | tt, 1 mA, calibration idle | | 2.34 | 3.5 (row) | uA | S conv, transistors |
-| comparator delay | 1 mA ramp | 31 (fast) | 37 | 47 (slow) | ns | S comp, schematic |
-| reset (pulse) width | 1 mA | 66 | 74 | 91 | ns | S conv and model (samples) |
-| first pulse after calibration ends | 100 uA, from HOLD falling | 32.2 | 34.8 | 38.8 | us | S startup, transistors |
-| offset the calibration cancels (reach) | 30 samples | 7.5 | 8.7 | | mV | S model |
-| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | +0.28 / +0.60 / +0.22 | +-5 (row) | % | S agree |
+| transconductance | small signal, calibrated code | 3.53 | 3.98 | 4.23 | uS | S model, 90 samples |
+| Gm at 50 mV against small signal | | -1.20 | -0.90 | -0.45 | % | S gm, extracted (row +-10 %) |
+| supply current | tt, 1 mA, calibration idle | | 2.33 | 3.5 (row) | uA | S conv, transistors |
+| comparator delay | 1 mA ramp | 47 (fast) | 49 | 56 (slow) | ns | S comp, schematic |
+| reset (pulse) width | 1 mA | 66 | 74 | 89 | ns | S conv and model (samples) |
+| first pulse after calibration ends | 100 uA, from HOLD falling | 26.1 | 35.7 | 47.6 | us | S startup, transistors |
+| offset the calibration cancels (reach) | 30 samples | 7.8 | 8.6 | | mV | S model |
+| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | -2.23 / -0.57 / -3.09 | +-5 (row) | % | S agree |
 | calibration time | RST_N rising to DONE | 13.86 | | 13.89 | ms | L, RTL |
-| logic size | after routing, fillers aside | | 199 cells, 2,818 um2 | 300 cells | | F |
-| logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.40 / 0.14 ns | | | | F, routed, extracted |
-| core area | tomeli_core as drawn | | 12,291 (75.2 x 163.4 um) | | um2 | C (goal 10,000, missed) |
+| logic size | after routing, fillers aside | | 130 cells, 2,059 um2 | 300 cells | | F |
+| logic leakage | asleep, typical Liberty | | 16.4 (synthesised), 19.9 (routed) | 20 (plan) | nA | `benches/logic/leakage.sh`, estimate from the kit's tables |
+| logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.45 / 0.15 ns | | | | F, routed, extracted |
+| core area | tomeli_core as drawn | | 14,057 (75.7 x 185.7 um) | | um2 | C (goal 10,000, missed) |
 
-Bold figures miss their row (signoff/pending lists each with its cause): at the fast corner one
-sample of 30 reaches 13.1 %; the residual's drift over 10 C follows the calibrated code (the DAC
-step's temperature coefficient against the Gm's, doc/notes/gm-drift-dac-tempco.md).
+Bold figures miss their row (signoff/pending lists each with its cause): the stretch row from 10
+uA, where the signal is 2 nA and the noise estimate and the residual's drift dominate. The charge
+per pulse spreads about -34 % / +52 % over the corners, mostly from the swing's resistor in rhigh
+(chosen for its temperature coefficient, doc/attempts/rel_error-6.md); the two-point fit takes
+it out.
 
 ## Calibration
 
@@ -149,4 +152,4 @@ Conversion at 100 uA, tt: VINT ramps from VRST to VTH+, RST resets it, PULSE goe
 ![tomeli_core layout](tomeli_core.png)
 
 The drawn transconductor core (`make png`): the trim DAC array below, the Gm and input switches
-above; 75.2 x 163.4 um.
+above; 75.7 x 185.7 um.

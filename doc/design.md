@@ -257,6 +257,12 @@ residual 1.38 to 3.02 / 1.38 to 2.58 / 1.44 to 2.69 nA, err_pct 5.10 to 13.10 / 
 2.83 to 9.85 %, gout -4.48 to -3.42 / -1.88 to -1.67 / -2.45 to -1.65 nS and drift -1.06 to
 +0.64 / -0.57 to +0.56 / -0.42 to +0.56 nA at fast / tt / slow. At fast one sample of 30 misses
 rel_error (13.10 %, code 41, drift +0.64 nA; doc/attempts/rel_error-4.md).
+That was before the DAC's units grew and NB took a cascode and level shift, VREF's resistor
+moved to rhigh and the comparator's switch to a transmission gate. With all of these, in the
+sign-off run (`signoff run signoff/tomeli.toml -j 6`, the core 75.7 x 185.7 um = 14,057 um2):
+residual 1.10 to 2.72 / 1.30 to 2.75 / 1.52 to 2.59 nA, err_pct 3.83 to 10.29 / 3.20 to 7.31 /
+2.54 to 7.24 %, gout -5.30 to -3.92 / -1.93 to -1.67 / -4.15 to -2.07 nS and drift -0.71 to
++0.24 / -0.50 to +0.32 / -0.30 to +0.49 nA at fast / tt / slow (doc/attempts/rel_error-6.md).
 
 ## tomeli_dac
 
@@ -274,12 +280,17 @@ current (R5): LSB = IGM x 1.1 / 48 by geometry.
 | IREF | bias in | gate of the Gm's reference NMOS diode (W=1u L=8u, IGM 50 nA); only gates connect to it |
 
 How it works. Reference: MA (six series W=1.1u L=8u on IREF, 9.2 nA) into the PMOS diode PA;
-PB (half of PA, cascoded) gives 4 LSB into NB, the diode of four unit sinks, whose gate VBN
-biases every unit. Source: NC (four units on VBN at the sinks' drain level) into the PMOS diode
+PB (half of PA, cascoded) gives 4 LSB into NB, four unit sinks whose gate VBN biases every unit.
+Three of NB's units sit under a cascode on VCN, as the bits' units do, so they work at the sinks'
+own VDS; the fourth is a diode on VBN, and a level shift (tomeli_dac_shift, twenty series
+W=0.15u L=4u on NBT, about 1 LSB) runs from the cascode's drain NBT down to VBN, 0.14 V at ff,
+70 C and 0.34 V at ss, 0 C, so that the cascode keeps about 3 UT. A plain diode at VDS = VGS sat
+under 3 UT at ff, 70 C, short of saturation, and its copies rose 2.2 %/10 C with it
+(doc/notes/dac-diode-tempco.md). Source: NC (four units on VBN at the sinks' drain level) into the PMOS diode
 P2, copied eight times (32 LSB) through a PMOS cascode; taken from VBN, so that the units' gate
 current on VBN and any error of MA or PB move source and sinks alike
 (doc/notes/dac-gate-current.md).
-Sinks: 63 unit sinks (six series W=0.75u L=10u, 45 um2, weak inversion), separate instances,
+Sinks: 63 unit sinks (eight series W=0.75u L=10u, 60 um2, weak inversion), separate instances,
 1 to 32 a bit, each bit through a T-switch (two NMOS on D, the midpoint pulled to VDD when off:
 the upper device sees VGS = -0.5 V) and an NMOS cascode. Cascode levels: self-cascodes in weak
 inversion, about 5 UT from each rail at any VT (doc/notes/dac-hot-fast-lsb.md,
@@ -290,7 +301,9 @@ of 31 LSB at least 8 mV input-referred at every corner, so LSB >= 0.258 mV x Gm;
 3 sigma on the 31 -> 32 carry (unit gate area >= 30 um2 in weak inversion, separate instances);
 supply 0.07 uA.
 
-Nominal results, schematic, from the mismatch bench with no samples (benches/dac_mm.sp: the DAC
+Nominal results of the netlist before the sink reference and the 60 um2 units (commit 90b2cb0;
+not repeated for the present netlist, whose block-bench figures follow below), schematic, from
+the mismatch bench with no samples (benches/dac_mm.sp: the DAC
 alone, OUT held at 0.52 V, the mean of the static VRST 0.37 V and VREF 0.67 V; IREF from a kit
 NMOS diode W=1u L=8u fed 50 nA by a source behind 1 Gohm; the code through sg13g2_inv_1), run by
 `signoff sim signoff/tomeli.toml dac_mm --corner C`:
@@ -305,21 +318,22 @@ The reach is 31 nominal LSB over the Gm of the gm bench at code 32 (schematic, `
 signoff/tomeli.toml gm --corner C`, as run for tomeli_gm). At fast, bit 0 is 5 % short: its one
 unit sits in triode when off and draws more gate current on VBN than when on.
 
-Mismatch, schematic, 30 fixed-seed samples a corner, `signoff sim signoff/tomeli.toml dac_mm
---corner C --samples 30 -j 3` (rows dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb in
+Mismatch, extracted core, 30 fixed-seed samples a corner, `signoff sim signoff/tomeli.toml dac_mm
+--corner tt,slow,fast --samples 30 -j 3` (rows dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb in
 signoff/tomeli.toml):
 
 | corner | dnl_31_32_lsb min..max | sigma | dnl_worst_lsb max | monotonic | lsb_na min..max (sigma) | i_code32_na min..max |
 |---|---|---|---|---|---|---|
-| tt | -0.405..+0.194 | 0.136 | 0.405 | 1 in all | 1.018..1.203 (0.043) | -1.37..+1.85 |
-| slow | -0.454..+0.200 | 0.151 | 0.454 | 1 in all | 0.976..1.172 (0.046) | -1.53..+1.88 |
-| fast | -0.216..+0.319 | 0.117 | 0.319 | 1 in all | 1.130..1.292 (0.038) | -1.16..+1.90 |
+| tt | -0.302..+0.254 | 0.131 | 0.302 | 1 in all | 0.997..1.172 (0.041) | -0.92..+0.66 |
+| slow | -0.334..+0.275 | 0.143 | 0.334 | 1 in all | 0.965..1.151 (0.044) | -1.05..+0.62 |
+| fast | -0.137..+0.374 | 0.118 | 0.374 | 1 in all | 1.024..1.175 (0.035) | -0.70..+0.73 |
 
 All four rows met at every corner (limits: dac_dnl +-0.5 LSB, dac_dnl_worst 0.5 LSB,
 dac_monotonic 1, dac_lsb 0.8 to 1.3 nA). The first units (30 um2) missed dac_dnl at slow
-(doc/attempts/dac_dnl-1.md); these are the units of 45 um2 (doc/attempts/dac_dnl-2.md). The
-LSB's spread (4 % sigma) is mostly the bench's reference diode (8 um2, as the Gm's XMR), which
-in the core moves the Gm's tail too. At fast the LSB reaches 1.29 nA, near the row's 1.3 nA.
+(doc/attempts/dac_dnl-1.md); the 45 um2 units (doc/attempts/dac_dnl-2.md) had a carry sigma of
+0.163 LSB at slow, one sample in 30 at -0.545 LSB on the draws of the present layout; these are
+the 60 um2 units (doc/attempts/dac_dnl-3.md). The LSB's spread (4 % sigma) is mostly the bench's
+reference diode (8 um2, as the Gm's XMR), which in the core moves the Gm's tail too.
 
 Output resistance, leakage and supply: the block bench benches/block/dac.sp (`benches/block/run.sh
 dac`, plain ngspice, tt models, OUT at 0.5 V, IGM 50 nA ideal), schematic:
@@ -337,35 +351,43 @@ dac`, plain ngspice, tt models, OUT at 0.5 V, IGM 50 nA ideal), schematic:
 | supply at code 32 (transient) | 0.061 uA | 0.07 uA |
 
 The LSB here (ideal 50 nA into the diode, OUT 0.5 V) is 2 % above the mismatch bench's, whose
-1 Gohm beside IGM and OUT at 0.52 V take a little. Spot runs at other corners of this bench were
-not repeated for the present sizes (the first cut's: rout 2.93 Gohm at ff, 70 C).
+1 Gohm beside IGM and OUT at 0.52 V take a little. The table is the netlist before the sink
+reference and the 60 um2 units. On the present netlist the same bench gives at tt: lsb_na 1.112,
+i_code32 -0.103 nA, dnl_31_32 0.083 LSB, rout 10.6 Gohm (code 63), leakage 0.12 / 0.52 pA, LSB
+ratio 60 / 40 nA 1.497, supply 0.060 uA; and at ff, 70 C (res and cap bcs; a copy of the run's
+deck with the corner's models, the code sources left at 1.2 V): rout 3.51 Gohm at 1.32 V and
+3.60 Gohm at 1.08 V (code 63), lsb_na 1.112 / 1.103, supply 0.063 uA.
 
-Sizes (gate area about 3,720 um2 in all): unit sinks 45 um2 each, 2,835 um2 for the 63 sinks,
-405 for NB, NC and the self-cascode's unit; PMOS 300; MA 53; the self-cascode's top 75;
+LSB over temperature (scratch deck of doc/notes/dac-diode-tempco.md: the DAC alone, 50 nA into
+the W=1u L=8u diode, OUT 0.435 V, codes 0 and 63, dc op at T and T + 10 C, schematic): +1.06 %/10
+C at ff, 1.32 V, 60 to 70 C (+2.88 %/10 C before the sink reference), +0.53 at tt, +0.56 at ss.
+The Gm's offset current falls about 2.1 %/10 C at fast, so the drift that the model reads still
+follows the calibrated code, at 0.043 nA a code at fast (0.074 before).
+
+Sizes (gate area about 4,800 um2 in all): unit sinks 60 um2 each, 3,780 um2 for the 63 sinks,
+540 for NB, NC and the self-cascode's unit; the level shift 12; PMOS 300; MA 53; the self-cascode's top 75;
 cascodes, switches and bias stacks about 100.
 
-Layout (layout/dac.py, cell tomeli_dac, built by `make layout` within tomeli_core): 75.2 x 95.8
-um = 7,203 um2, zero DRC errors and an LVS match in the kit's deck and Magic/netgen (`signoff run
-build/dac/dac.toml --only drc,lvs`, a scratch configuration of the DAC alone; extracted netlist
-not simulated). The 71 units on VBN (63 sinks, NB, NC) are one array of vertical diffusion
-columns under six shared poly bars, each bit's units in mirror pairs about the centre (bit 0's
-one unit next to it), a dummy column with its gate, ends and body on VSS at each side, substrate
-ties at both sides and in the centre; below it the NMOS cascodes and the switches; above it a band
-of everything 10 um long (PMOS sources, the bias stacks, each one column a segment joined in
-series) and a band of the PMOS cascodes and of the pull-ups, each over its switch; metal1
-stubs, metal2 tracks, metal3 spines; the ports on metal4 over a via at the top of their spines,
-at the top edge. About 1,300 um2 go to the routing channels. The plan's 5,000 um2 is not
-reached: with the 30 um2 units an earlier plan gave 6,380 um2, and the 45 um2 units widen the
-unit array from 57 to 75 um.
+Layout (layout/dac.py, cell tomeli_dac, built by `make layout` within tomeli_core): 75.7 x 118.1
+um = 8,937 um2 (the cell's box from layout/dac.py). The 71 units on VBN (63 sinks, NB, NC) are
+one array of vertical diffusion columns under eight shared poly bars, each bit's units in mirror
+pairs about the centre (bit 0's one unit next to it, NB's diode unit opposite it), a dummy column
+with its gate, ends and body on VSS at each side, substrate ties at both sides and in the
+centre; below it the NMOS cascodes and the switches, NB's three cascodes and the level shift
+(twenty 4 um columns in series, in this band because the band of 10 um devices was already the
+widest); above it a band of everything 10 um long (PMOS sources, the bias stacks, each one
+column a segment joined in series) and a band of the PMOS cascodes and of the pull-ups, each over
+its switch; metal1 stubs, metal2 tracks, metal3 spines; the ports on metal4 over a via at the top
+of their spines, at the top edge. The plan's 5,000 um2 is not reached: with the 30 um2 units an
+earlier plan gave 6,380 um2, the 45 um2 units widened the unit array from 57 to 75 um, and the
+60 um2 units made it 21 um taller.
 
 The whole core (layout/tomeli_core.py: the DAC below, the Gm half of layout/gm.py mirrored above
 it so that both halves' pins face the gap between them, where metal4 risers and metal5 buses join
-the rails, OUT and IGM) measures 75.2 x 158.1 um = 11,891 um2 against the 10,000 um2 goal;
-`signoff run signoff/core.toml -j 3` gave zero DRC errors, an LVS match, 1,431 fF of extracted
-wiring, the planted layout fault caught by LVS, and on the extracted core (gm bench) Gm 3.973 /
-4.021 / 3.664 uS, gm50_dev_pct -0.93 / -1.23 / -0.60 % and ioff -0.58 / -0.60 / -4.34 nA at tt /
-slow / fast. Picture: doc/tomeli_core.png (`make layout`, then `$PYTHON_EXE layout/png.py
-build/gds/tomeli_core.gds doc/tomeli_core.png`).
+the rails, OUT and IGM) measures 75.7 x 185.7 um = 14,057 um2 against the 10,000 um2 goal (`make
+layout`); `signoff run signoff/core.toml --only drc,lvs -j 2` gave zero DRC errors and an LVS
+match. The figures of the whole `signoff run signoff/core.toml` are those of README.md. Picture:
+doc/tomeli_core.png (`make png`).
 
 ## tomeli_core
 
@@ -386,11 +408,11 @@ residual falls.
 Drawn: `make layout` runs layout/tomeli_core.py (klayout.db), which places tomeli_dac
 (layout/dac.py) below tomeli_gmsw (layout/gm.py: tomeli_inswitch and tomeli_gm), joins VDD, VSS,
 OUT and IGM over the gap on metal4 and metal5, and labels every port on metal in the top cell;
-build/gds/tomeli_core.gds is not committed. `signoff run signoff/core.toml` (the run quoted in
-README.md): 75.2 x 158.1 um = 11,891 um2 against the 10,000 um2 goal (missed, signoff/pending),
-no DRC violation, LVS: 603 devices and 13 ports match, 1,431 fF of wiring extracted (C only);
-core_gm_linearity -0.92 / -1.23 / -0.60 % at tt / slow / fast on the extraction. The planted
-layout fault (tests/faults/dac_bit0_on_bit1.patch, bit 0's unit wired to bit 1) is caught by LVS.
+build/gds/tomeli_core.gds is not committed. Drawn size 75.7 x 185.7 um = 14,057 um2 against the
+10,000 um2 goal (missed, signoff/pending); `signoff run signoff/core.toml` checks DRC, LVS, the
+extraction (C only), core_gm_linearity on the extraction and the planted layout fault
+(tests/faults/dac_bit0_on_bit1.patch, bit 0's unit wired to bit 1, caught by LVS); its figures
+are in README.md.
 Picture: doc/tomeli_core.png (`make png`).
 
 ## tomeli_integ
@@ -411,8 +433,9 @@ conductance is gm + gmb = ID/UT in weak inversion, so the level is set by the cu
 Idle: one unit on 50 nA. While RST is high 74 more units are switched in at their drains, with
 their current from XPB, so the current per unit, and the level, stay about the same while the
 time constant with 2 pF falls to about 17 ns (R2). The VREF branch runs 100 nA through a 2.96 Mohm
-rppd on a 2-unit replica of the level, so dV = 100 nA x R and VREF follows the level over process
-and temperature. XPB's gate hangs on its own node behind a triode PMOS (about 2.5 Mohm) and a 200
+rhigh on a 2-unit replica of the level, so dV = 100 nA x R and VREF follows the level over process
+and temperature; rhigh's -2300 ppm/K is near the Gm's own -2.8 %/10 C, so the charge per pulse,
+C dV / (Gm R_shunt), stays nearly flat over temperature (doc/attempts/rel_error-6.md). XPB's gate hangs on its own node behind a triode PMOS (about 2.5 Mohm) and a 200
 um2 MOS decap, so that its switching kick stays off ILVL and VREF (doc/notes/integ-boost-kick.md).
 
 Bias: ILVL 50 nA is the only reference. Static branches 0.20 uA with RST low (XP0 50 nA, VREF
@@ -425,8 +448,8 @@ trtol=1 rshunt=1e12):
 | figure | value | target |
 |---|---|---|
 | static VRST | 0.3718 V | about 0.35 V |
-| VREF | 0.6691 V | |
-| dV = VREF - VRST | 0.2973 V | about 0.30 V |
+| VREF | 0.6687 V | |
+| dV = VREF - VRST | 0.2969 V | about 0.30 V |
 | VINT at switch opening less static VRST, 200 nA ramp | +1.06 mV | within 1 mV (just missed) |
 | the same, 20 nA ramp | -0.18 mV | within 1 mV |
 | boost current | 3.95 uA (3.75 boost + 0.2 static) | |
@@ -434,8 +457,9 @@ trtol=1 rshunt=1e12):
 | static supply (RST low, with ILVL) | 0.201 uA | |
 | average supply at a 3 us period | 0.306 uA | 0.25 uA with the boost (missed: level-current in signoff/pending) |
 
-Corners (same block bench, before the step-control options were set; MOS corner, temperature and
-supply as stated; res and cap as stated), schematic:
+Corners (same block bench, before the step-control options were set and with the rppd resistor
+of commit 90b2cb0; MOS corner, temperature and supply as stated; res and cap as stated),
+schematic:
 
 | corner | VRST (V) | VREF (V) | dV (V) | VINT at opening, 200 nA / 20 nA (mV) |
 |---|---|---|---|---|
@@ -445,15 +469,21 @@ supply as stated; res and cap as stated), schematic:
 | slow: ss, 0 C, 1.08 V, res and cap wcs | 0.425 | 0.748 | 0.322 (+8.4%) | |
 | fast: ff, 70 C, 1.32 V, res and cap bcs | 0.300 | 0.572 | 0.272 (-8.5%) | |
 
-dV follows the rppd (sheet +-10% at the corners, +170 ppm/K): over 0 to 70 C at tt it moves
-+0.02 %/K, and the MOS corners move it by 1.3% or less, so the charge per pulse moves with the
-Gm's own temperature coefficient (R11). Open concerns: the level is one PMOS VSG and carries its
+With the rppd, dV moved +0.02 %/K, so the charge per pulse took the Gm's whole temperature
+coefficient, about 3 % over the 10 C of rel_error (signoff/pending q-tempco then). With rhigh
+(`benches/block/run.sh integ`, `benches/block/run.sh integ ss 1.08 0`, `benches/block/run.sh
+integ ff 1.32 70`; the last two with res and cap wcs and bcs, schematic) dV is 0.2969 V at tt,
+0.3888 V at slow (ss, 1.08 V, 0 C, wcs: +31 %) and 0.2031 V at fast (ff, 1.32 V, 70 C, bcs: -32
+%): rhigh's sheet spreads +-25 % at the corners and its coefficient adds 6 to 10 % at the ends of
+the temperature range, so R11's +-15 % spread is missed (signoff/pending q-spread); the two-point
+fit takes the spread, not a drift. At slow the ramp's top rises to about 0.81 V. Open concerns: the level is one PMOS VSG and carries its
 VT spread, so VRST sits at 0.30 V at fast and 0.27 V at ff, 70 C, 1.08 V (F3, doc/crossings.md);
 after each reset the idle VRST dips by up to 110 mV and recovers in about 3 us, harmless while
 the switch is open (signoff/pending: vrst-dip).
 
-Area (estimate): 2 pF capacitor 1,330 um2, VREF decap 324 um2, rppd 2.96 Mohm about 3,900 um2
-with spacing (signoff/pending: integ-area), MOS about 400 um2.
+Area (estimate): 2 pF capacitor 1,330 um2, VREF decap 324 um2, rhigh 2.96 Mohm about 900 um2
+(twenty 45 um segments of 0.5 um at about 1 um pitch), MOS about 400 um2; with the rppd the
+resistor took about 3,900 um2.
 
 ## tomeli_comp
 
@@ -478,7 +508,7 @@ Signal path:
 |---|---|
 | stage 1 | NMOS pair, VREF on the diode side, VIN on the mirror output o: while VIN is low the VREF device carries the tail at a fixed VGS, so neither the tail nor VREF is kicked (doc/notes/comp-idle-current.md) |
 | stage 2 | PMOS common source on o against a 50 nA sink: draws current only from the trip until the release |
-| hysteresis | the fired signal f switches a second VIN-side device (1.5 times XM1) into o: VTH- = VTH+ - n UT ln 2.5, about 30 mV (doc/notes/comp-hysteresis-margin.md) |
+| hysteresis | the fired signal f switches a second VIN-side device (1.5 times XM1) into o through a transmission gate (XSH, XSHP: an NMOS alone sat near its VT with o at 0.6 V at slow, doc/notes/comp-hyst-switch.md): VTH- = VTH+ - n UT ln 2.5, about 30 mV (doc/notes/comp-hysteresis-margin.md) |
 | latch | qb = NOT(f OR (q AND x)), q = NOT qb; set by f, held while the timer node x is high; cleared while HOLD is high, so that no bench or power-up starts it metastable |
 | timer | x precharged while q is low, discharged by 50 nA while q is high: RST width C(x) dV / 50 nA, about 75 ns, independent of the ramp |
 | outputs | RST = NAND(qb, NOT HOLD); PULSE = NOR(qb, HOLD) |
@@ -508,13 +538,16 @@ Whole front end, schematic: the comp bench (benches/comp.sp, `signoff sim signof
 at the corner, delay on the second ramp from VINT crossing its own static VTH+ (the front end's
 VREF plus the slow-ramp comparator's VTH+ - VREF) to RST at VDD/2; a second bias tree, integrator
 and comparator on VREF + a 5 mV/us ramp (-90 mV, up to +50 mV, down to -80 mV) for the static
-thresholds. The delay carries about +-5 ns of numerical scatter (doc/notes/comp-bench-vref-settling.md).
+thresholds, read on the ramp source's side of its 10 kohm (the input node itself takes the
+hysteresis switch's kick, doc/notes/comp-bench-kick.md). The delay carries about +-5 ns of
+numerical scatter (doc/notes/comp-bench-vref-settling.md). `signoff sim signoff/tomeli.toml comp
+--corner tt,slow,fast -j 3`, netlist with XSHP and the rhigh VREF resistor:
 
 | corner | delay (ns) | static VTH+ (V) | static VTH- (V) | hysteresis (mV) | target |
 |---|---|---|---|---|---|
-| tt | 37.1 | 0.6706 | 0.6393 | 31.3 | 60 ns at tt |
-| slow (ss, 0 C, 1.08 V) | 48.6 | 0.7473 | 0.7187 | 28.6 | 100 ns every corner |
-| fast (ff, 70 C, 1.32 V) | 31.6 | 0.5743 | 0.5400 | 34.2 | 100 ns every corner |
+| tt | 48.9 | 0.6692 | 0.6357 | 33.4 | 60 ns at tt |
+| slow (ss, 0 C, 1.08 V) | 56.2 | 0.8137 | 0.7812 | 32.4 | 100 ns every corner |
+| fast (ff, 70 C, 1.32 V) | 46.6 | 0.5039 | 0.4681 | 35.8 | 100 ns every corner |
 
 Run time of the bench: 63 / 53 / 56 s at tt / slow / fast before the calibration search was added
 (was 4 min 52 s at tt); 1 min 28 s to 1 min 49 s with it, three corners at once on a shared
@@ -523,22 +556,25 @@ machine.
 Mismatch, schematic: the comp_mm bench (benches/comp_mm.sp: bias tree, integrator with RST low for
 VREF and the static VRST, comparator on VREF + a 5 mV/us ramp from -120 mV up to +80 mV and down to
 -100 mV; `signoff sim signoff/tomeli.toml comp_mm --corner C --samples 30`; rows comp_release and
-comp_hyst), 30 fixed-seed samples:
+comp_hyst), 30 fixed-seed samples (`signoff sim signoff/tomeli.toml comp_mm --corner
+tt,slow,fast -j 4`, the netlist of the comp table above):
 
 | corner | VTH+ - VREF mean / sigma (mV) | hysteresis min..max (mV) | VTH- - static VRST min..max (mV) |
 |---|---|---|---|
-| tt | +0.3 / 11.8 | 23.7..36.1 | 243..302 |
-| slow | -1.1 / 12.6 | 21.3..33.9 | 265..330 |
-| fast | +1.5 / 11.2 | 27.2..39.8 | 219..272 |
+| tt | +0.5 / 12.3 | 27.1..39.9 | 242..291 |
+| slow | -0.7 / 13.0 | 26.0..38.8 | 330..388 |
+| fast | +1.1 / 12.0 | 29.6..42.1 | 148..193 |
 
 Rows: comp_hyst (15 to 60 mV) and comp_release (at least 40 mV, R6: the level's rise, the switch
-drop and 4 sigma of 12.6 mV are about 100 mV) are met at every corner. The VTH+ sigma, 11 to 13 mV
-(about 4% of the swing), replaces the Pelgrom estimate of 13 mV; the error model is to read
-vth_hi from this bench.
+drop and 4 sigma of 13.0 mV are about 100 mV) are met at every corner. The VTH+ sigma, 12 to 13 mV
+(about 4% of the swing), replaces the Pelgrom estimate of 13 mV. The error model takes each
+sample's own VTH+ from its levels deck (benches/model/levels.ctl, in the same mismatch draw as its
+other decks), and VTH+ again at T + 10 C, so this offset enters rel_error as the charge per pulse
+the two-point fit takes and as its drift.
 
 Supply stretch (row isupply_stretch, 2.0 uA against 2.37 uA): what the comparator could give up.
 Its average is 0.356 uA at 1 mA load: ICMP 50 nA, tail 200 nA, and the stage-2 sink and timer
-(50 nA each, on only while fired: about 3 nA on average, nothing to give). Scratch runs with the
+(50 nA each, on only while fired: about 3 nA on average, nothing to give). Scratch runs (before XSHP and the rhigh VREF resistor) with the
 tail at 3 or 2 units (XMT m=3, m=2), schematic: block bench at tt (`benches/block/comp.sp` with
 the kit's tt models), comp bench (benches/comp.sp, plain ngspice with the sign-off's options and
 the corner's models), comp_mm at slow over the sign-off's 30 seeds:
@@ -589,16 +625,16 @@ doc/flow.md. Results:
 |---|---|---|
 | logic bench: failed checks, 109 cases | 0 | `benches/logic/run.sh` (RTL, Icarus 13.0) |
 | reset test: unknown output samples | 0 of 24,100 | same |
-| cells after synthesis / after routing (fillers aside) | 134 (yosys, typical Liberty) / 199 | doc/tomeli_cal.md; `flow/run.sh` |
-| die | 72.24 x 72.24 um | `flow/run.sh` |
-| setup slack slow / fast, 5 % derate | 6,103.2 / 6,103.5 ns | `flow/run.sh` (routed, OpenRCX) |
-| hold slack slow / fast, 5 % derate | 0.397 / 0.136 ns | same |
+| cells after synthesis / after routing (fillers aside) | 102 (yosys, typical Liberty) / 130 | doc/tomeli_cal.md; `flow/run.sh` |
+| die | 62.70 x 62.70 um | `flow/run.sh` |
+| setup slack slow / fast, 5 % derate | 6,103.24 / 6,103.46 ns | `flow/run.sh` (routed, OpenRCX) |
+| hold slack slow / fast, 5 % derate | 0.454 / 0.153 ns | same |
 | route violations | 0 | same |
-| leakage asleep (Liberty tables, typical) | 21.0 nA, against the plan's 20 nA | doc/tomeli_cal.md (estimate) |
+| leakage asleep (Liberty tables, typical) | 16.40 nA synthesised, 19.86 nA routed, against the plan's 20 nA | `benches/logic/leakage.sh`, doc/tomeli_cal.md (estimate) |
 
 ## The error model
 
 model/tomeli.py and its bench model/bench.py: doc/model.md. The model's parameters are the
 blocks' own simulations at each corner and mismatch sample, and its pulse rate at 100 uA agrees
-with one transient of the whole front end (agree bench) within 0.12 % at tt, 0.33 % at slow and
-0.22 % at fast (`signoff sim signoff/tomeli.toml agree --corner C`, extracted core).
+with one transient of the whole front end (agree bench) within -2.23 % at tt, -0.57 % at slow
+and -3.09 % at fast (`signoff run signoff/tomeli.toml -j 6`, bench agree, extracted core).

@@ -37,7 +37,8 @@ signoff/tomeli.toml (a command with no corner: the script runs the kit's corners
    is of the other corner, a path type has no path, the report holds an error, or check_setup
    finds anything (unclocked registers, unconstrained endpoints, ports without delays).
    tests/flow/test_figures.py tests it (`python3 tests/flow/test_figures.py`): the two real
-   reports and route log of the run below as known answers, negative slacks, the worst of two
+   reports and route log of a run on the RTL of 25 flip-flops (setup 6103.2485 / 6103.4565 ns,
+   hold 0.3970 / 0.1355 ns, slow / fast) as known answers, negative slacks, the worst of two
    paths in both orders, the log's count against the report's markers both ways, and missing,
    empty, garbled, swapped and incomplete inputs, which must fail.
 
@@ -48,7 +49,7 @@ signoff/tomeli.toml (a command with no corner: the script runs the kit's corners
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog source; read_slang is built into the installed yosys |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; the kit's slow 1.08 V 125 C and fast 1.32 V -40 C stdcell Liberty | the stock flow otherwise repairs at the typical corner alone |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold repaired with a margin over the 0.05 ns hold uncertainty; the flow inserted two hold buffers after the clock tree |
-| PDN_TCL (flow/pdn.tcl), CORE_MARGIN | Metal1 rails on the rows, TopMetal1 straps 2.2 um wide at 25.2 um pitch to the die edge as the supply pins; no ring; 3 um margin | the block is to sit inside the analog macro, whose grid feeds it; the platform's ring of two 5 um TopMetal bands needs its 17.5 um margin: with it the same RTL and settings took a 101.2 um square die (10,250 um2, the same command on a copy with these two lines removed) against 72.2 um (5,219 um2) |
+| PDN_TCL (flow/pdn.tcl), CORE_MARGIN | Metal1 rails on the rows, TopMetal1 straps 2.2 um wide at 25.2 um pitch to the die edge as the supply pins; no ring; 3 um margin | the block is to sit inside the analog macro, whose grid feeds it; the platform's ring of two 5 um TopMetal bands needs its 17.5 um margin: with it the RTL of 25 flip-flops and these settings took a 101.2 um square die (10,250 um2, the same command on a copy with these two lines removed) against 72.2 um (5,219 um2); not rerun on the present RTL (62.7 um) |
 | CORE_UTILIZATION, PLACE_DENSITY | 60%, 0.75 | small die; routes with no violation after four iterations |
 | MAKE_TRACKS (flow/make_tracks.tcl) | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid (site 0.48 um, row 3.78 um) |
 | FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 on Metal2 to Metal5 | the setting that `signoff help closing` gives for this kit with the tracks above (not timed here against the platform's 0.05) |
@@ -75,36 +76,37 @@ signoff/tomeli.toml (a command with no corner: the script runs the kit's corners
 
 ## Figures of the last run
 
-Command: `flow/run.sh` from the project's root (work folder build/flow/run), with HOME empty, on
-rtl/tomeli_cal.sv of sha1 77ba3b8b; 71 s on the wall clock (ORFS's steps 38 s by its own count,
-detailed routing 29 s of them). View: the routed layout with its extracted parasitics (OpenRCX,
-RC x 1.1 at slow, x 0.9 at fast). Three runs of the same command gave the same figures.
+Command: `HOME= SIGNOFF_DIR=build/leak/flow flow/run.sh` from the project's root, on
+rtl/tomeli_cal.sv of git blob 7001f090 (21 flip-flops, doc/tomeli_cal.md); 69 s on the wall
+clock. View: the routed layout with its extracted parasitics (OpenRCX, RC x 1.1 at slow, x 0.9
+at fast). Two runs of the same command gave the same figures.
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 6103.2485 (RST_N to the release synchroniser, against its 6,104 ns bound) |
-| setup_slack_fast_ns | 6103.4565 |
-| hold_slack_slow_ns | 0.3970 (HOLD's register to itself, CLK) |
-| hold_slack_fast_ns | 0.1355 (the same) |
+| setup_slack_slow_ns | 6103.2437 (RST_N to the release synchroniser, against its 6,104 ns bound) |
+| setup_slack_fast_ns | 6103.4551 |
+| hold_slack_slow_ns | 0.4539 (removal: rst_q[1] to seen_q[1]'s reset, CLK) |
+| hold_slack_fast_ns | 0.1528 (the same) |
 
 Other figures of the same run (timing/slow.rpt, fast.rpt; ORFS's logs and reports): worst
-register-to-output setup slack 24,412.8 ns (slow), recovery 30,516.5 ns, removal 0.653 / 0.225 ns
-(slow / fast); PULSE high 40.0 ns against 0.157 ns needed by the pulse flag (slow); slew,
-capacitance and fanout limits met (a buffer that repair_design put on bit 1 of the step counter
-drives 8 inputs, the limit). ORFS's own final report (both corners in one session, unscaled RC)
-gives worst hold slack 0.133 ns and setup 6,103.25 ns.
+register-to-output setup slack 24,413.0 ns (slow), recovery 30,516.8 ns, hold 0.456 / 0.159 ns
+(slow / fast, HOLD's register to itself); PULSE high 40.0 ns against 0.158 ns needed by the pulse
+flag (slow); slew, capacitance and fanout limits met (D[0]'s flip-flop drives 8 inputs, the
+limit). ORFS's own final report (both corners in one session, unscaled RC) gives worst hold
+slack 0.15 ns and setup 6,103.24 ns.
 
 | size | value |
 |---|---|
-| cells after synthesis (yosys, ORFS synth_stat) | 174 cells, 25 of them sg13g2_dfrbpq_1; 2,633 um2 |
-| cells in the routed design, fillers aside | 199 (25 registers, 131 logic, 11 inverters, 5 clock buffers, 27 of ORFS's class timing-repair buffer: the flow inserted 1 input and 10 output buffers, 18 for fanout and 2 for hold); 2,818 um2 |
-| fillers | 422, 1,408 um2 |
-| die | 72.24 x 72.24 um = 5,219 um2 (core 65.76 x 64.26 um, 67% filled with cells) |
-| wire | 3,897 um, Metal2 to Metal4 |
+| cells after synthesis (yosys, ORFS synth_stat) | 110 cells, 21 of them sg13g2_dfrbpq_1; 1,929 um2 |
+| cells in the routed design, fillers aside | 130 (21 registers, 77 logic, 8 inverters, 5 clock buffers, 19 of ORFS's class timing-repair buffer: the flow inserted 1 input and 10 output buffers, 6 for fanout and 2 for hold); 2,059 um2 |
+| fillers | 271, 913 um2 |
+| die | 62.70 x 62.70 um = 3,931 um2 (core 56.16 x 52.92 um, 69% filled with cells) |
+| wire | 2,536 um, Metal2 to Metal4 |
 
-Checked once and not in the bench: the kit's KLayout deck as ORFS runs it (`make ... drc` in the
-same work folder, sg13g2_minimal.lydrc) reports 13 items, all of them global density rules
-(Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2), which the macro's fill settles, not the
-block; no width, spacing or enclosure item. On a layout with the platform's ring the deck
-gave density items only (15). Not run: LVS and gate-level simulation of the routed netlist.
+Checked once, on the layout of the RTL of 25 flip-flops, and not in the bench: the kit's KLayout
+deck as ORFS runs it (`make ... drc` in the same work folder, sg13g2_minimal.lydrc) reports 13
+items, all of them global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2), which
+the macro's fill settles, not the block; no width, spacing or enclosure item. On a layout with the
+platform's ring the deck gave density items only (15). Not run: LVS and gate-level simulation of
+the routed netlist.

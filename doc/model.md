@@ -38,6 +38,12 @@ at tt: q at 0.84 V, RST at 0.88 V, 1.6 uA through the reset switch), so every re
 the comparator released comes from a transient that starts with HOLD high; the dc analyses read
 only the core's own ammeter. See doc/notes/model-latch-dc.md.
 
+When every homotopy of an operating point fails, ngspice keeps the state of a short
+pseudo-transient ("Transient op"), which is no dc solution. A log that holds that note is no
+record (model/records.py); the bench runs that deck once more with reltol 1e-3 for all of its
+analyses and counts such decks in the figure op_relaxed. A second fallback fails the run. See
+doc/notes/model-transient-op.md.
+
 ## Equations (model/tomeli.py)
 
 Net current into VINT with the load current I_L on the 50 ohm shunt (Vin = 50 ohm x I_L):

@@ -66,6 +66,23 @@ not monotonic the search follows its bit decisions, and the bench reproduces the
   lands on that edge may leave the first stage metastable; it has one whole cycle (30.5 us) to
   settle before the second stage takes it.
 
+## Registers
+
+21 flip-flops: rst_q (2), the pulse flag seen, its synchroniser seen_q (2), cnt (7), D (6), clr,
+HOLD and DONE. There is no step counter and no ERR flip-flop (doc/notes/logic-leakage.md):
+
+- The bit on trial is D's lowest set bit, since the bits under it are still clear. D = 0 is the
+  pre-hold and D[0] = 1 the last step. The next code is written bit by bit: a set bit k stays
+  if a pulse came or a set bit lies under it, and a clear bit k is set as the next trial when
+  bit k + 1 is the lowest set bit (bit 5 when D = 0). In the last step the code goes one back
+  unless it is 0 or 63.
+- cnt counts each step's 70 cycles (0 to 69) and the pre-hold's last 31 (39 to 69). The final
+  code loads it with 1111e00 (e = 1 for ERR), a count that no step reaches. It counts on to
+  1111e01; the next edge sets DONE and leaves cnt at 1111e10, where it stops. ERR is cnt[2] AND
+  DONE.
+- Only cnt stops once DONE (its carry in is NOT DONE). D, clr, HOLD and DONE change only on
+  counts that the stopped cnt no longer shows, so they need no enable.
+
 ## HOLD edges are never counted (doc/design_review.rst, case 1)
 
 The analog side keeps PULSE low while HOLD is high (PULSE = fired AND NOT HOLD in tomeli_comp,
@@ -91,12 +108,30 @@ search still ends on the same codes.
               opt_clean -purge; check -assert; stat -liberty $LIB"
     LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-gives 134 cells (limit 300), of which 25 are sg13g2_dfrbpq_1, 2,250 um2 of cell area, and no
-problem in `check -assert`. The sum of the Liberty's cell_leakage_power over these 134 cells is
-25.2 nW at typical 1.2 V, 25 C (21.0 nA), against the plan's 0.02 uA for the logic asleep; 111.8 nW
-in the slow 1.08 V, 125 C Liberty and 56.6 nW in the fast 1.32 V, -40 C one. This is an estimate
-from the kit's tables, not a simulation; flip-flops carry half of it (0.51 nW each). The kit ships
-no Liberty at 70 C. The place-and-route flow and its timing are described in doc/flow.md.
+gives 102 cells (limit 300), of which 21 are sg13g2_dfrbpq_1, 1,774 um2 of cell area, and no
+problem in `check -assert`.
+
+**Leakage.** `benches/logic/leakage.sh` runs this command and sums the cell_leakage_power of the
+kit's Liberty over the cells, at three corners. The current is that power over the Liberty's
+voltage. It exits non-zero when yosys fails, the counts don't add up, or a cell has no value.
+
+| Liberty | leakage | current |
+|---|---|---|
+| typical 1.2 V, 25 C | 19.68 nW | 16.40 nA |
+| slow 1.08 V, 125 C | 87.65 nW | 81.16 nA |
+| fast 1.32 V, -40 C | 44.23 nW | 33.51 nA |
+
+The plan allows 0.02 uA for the logic asleep, at typical. The flip-flops carry 10.72 nW of the
+typical figure (0.51 nW each; the kit has no cheaper one with reset, and none without). This is an
+estimate from the kit's tables, not a simulation. The kit ships no Liberty at 70 C. The RTL with a
+step counter and an ERR flip-flop gave 134 cells, 25 flip-flops, 25.22 nW and 21.02 nA typical.
+
+The routed design has more cells. The same script on the routed netlist of doc/flow.md's run,
+`benches/logic/leakage.sh <work>/orfs/results/ihp-sg13g2/tomeli_cal/base/6_final.v` (<work>:
+flow/run.sh's work folder), gives 130 cells, 23.84 nW, 19.86 nA typical (105.17 nW slow,
+53.98 nW fast). The flow adds 11 port buffers, 6 fanout buffers, 2 hold delay cells, 5 clock
+buffers and one more tie cell. The place-and-route flow and its timing are described in
+doc/flow.md.
 
 ## Bench
 
@@ -153,18 +188,20 @@ Result of `benches/logic/run.sh` on rtl/tomeli_cal.sv (RTL): 109 cases, 57,769 c
 The synthesised netlist was run through both tops once, with the yosys command above ending in
 `write_verilog -noattr build/logic/gl/tomeli_cal_gl.v` and
 `iverilog -g2012 -gno-specify -DNETLIST` with the kit's sg13g2_stdcell.v and sg13g2_udp.v (zero
-delay; -DNETLIST leaves out the bench's probes of internal registers): `failures = 0`,
-`unknown_outputs = 0`. This run is not part of run.sh.
+delay; -DNETLIST leaves out the bench's probes of internal registers): 109 cases, 57,108 checks,
+`failures = 0`, `unknown_outputs = 0`, on the 102-cell netlist above. This run is not part of
+run.sh.
 
 ## Checks of the bench
 
 - `benches/logic/mutants.sh` plants 15 bugs in copies of the RTL and runs the bench on each; all
   15 are caught: counter not cleared between windows (21,296 failed checks), cleared one cycle
   before the window ends (33,377), window of 65 (3,783) or 67 cycles (654), pre-hold one cycle
-  short (108) or long (106), one hold cycle (1,930), no step back (2,277), no ERR at 63 (92), ERR
-  before DONE (20), decision inverted (40,660), a one-flop synchroniser (1,959, caught by the case-1
-  cases with PULSE = fired OR HOLD), release not synchronised (109), DONE not reset (52,766 and
-  4,820 unknown outputs), registers running after DONE (2,071).
+  short (108) or long (106), one hold cycle (1,827), no step back (2,277), no ERR at 63 (92), ERR
+  before DONE (20, ERR shown from the final code on), decision inverted (40,660), a one-flop
+  synchroniser (1,959, caught by the case-1 cases with PULSE = fired OR HOLD), release not
+  synchronised (109), DONE not reset (52,766 and 7,230 unknown outputs), counter running after
+  DONE (3,380).
 - tests/faults/logic_counter_not_cleared.patch, the planted fault of the sign-off (fails =
   spec:logic_bench): with it applied by `patch -p1` to a copy, run.sh prints `failures = 21296`.
 - `benches/logic/test_figure.sh` runs figure.sh on the cases tests/cases/logic_fig_*.txt (a known
