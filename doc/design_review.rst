@@ -42,19 +42,19 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The top search bit can be decided before the bias settles (mirror and DAC gates of several pF at 32 to 100 nA at ss, 0 C).
      - 32-cycle (1 ms) pre-hold after RST_N before the first window.
      - logic bench (pre-hold of 32 to 33 cycles checked in every case); a recorded transistor run from the supply ramp through DONE at slow, offsets of both signs (make calrecord)
-     - logic bench met (failures 0); the record is in doc/calibration_record.md
+     - logic bench met (failures 0); the record (doc/calibration_record.md, make calrecord) shows the DAC's VBN within 0.3 mV only 1 to 57 us before the first trial bit at slow, 0.4 mV under its settled value: no margin left (signoff/pending dac-vbn-settle)
    * - R5
      - high
      - The DAC's reach was set in nA and the offset in mV: Gm +25% with the LSB -30% reaches only 4.3 mV.
      - LSB from the Gm's own reference diode (LSB = IGM/48 x 1.1 by geometry, 1.10 nA at tt); the source is 32 units of the same reference.
      - dac_mm (row dac_lsb, 30 samples every corner); core_mm margin_lsb (row core_reach); the model's reach_mv (each sample's own Gm, extracted core); the logic bench at +-8 mV and past
-     - met: reach_mv 7.7 to 10.8 mV over 90 samples; no sample ends with ERR; the logic bench ends at 0 and 63 with ERR past the reach
+     - met: reach_mv 7.8 to 10.1 mV over 90 samples (``signoff run signoff/tomeli.toml -j 6``); no sample ends with ERR; the logic bench ends at 0 and 63 with ERR past the reach
    * - R6
      - high
      - The reset can stick on at 1 mA: the level rises about 40 mV under the Gm's current, within the comparator's offset of a VTH- set 50 mV above VRST.
      - VTH- far above VRST (about 0.27 V at tt) and the boosted level of R2.
      - comp_mm (row comp_release: VTH- - static VRST >= 40 mV, 30 samples every corner); conv reset_ns at 1 mA
-     - met: 219 mV or more over all samples and crossings
+     - met: 148 mV or more over all samples (``signoff run signoff/tomeli.toml -j 6``), schematic
    * - R7
      - medium
      - The comparator delay was to be judged on a fixed 200 nA ramp, not the corner's own (about 0.07 V/us at ss with cap wcs).
@@ -72,25 +72,25 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The relative-error budget did not add up near 250 uA.
      - Budget at each load; compression <= 2%; dead time <= 120 ns typical.
      - the model's error at each load (err_<load>u_pct, 30 samples every corner); comp block bench dead time 119 ns at tt
-     - met at tt and slow (at most 10.2 and 9.8 %); at fast one sample of 30 reaches 13.1 % (signoff/pending tomeli:spec:rel_error; four attempts in doc/attempts/rel_error-*.md)
+     - met at every corner: at most 7.3 / 7.2 / 10.3 % at tt / slow / fast, model, extracted core (``signoff run signoff/tomeli.toml -j 6``); six attempts in doc/attempts/rel_error-*.md
    * - R10
      - high
      - Offset-current drift was 2.5 times its allocation: a fixed DAC code leaves Gm x Vos to drift with the Gm's temperature coefficient.
      - Offset sigma <= 1 mV (F1 resizing); drift <= 0.3 nA at the worst sample.
      - core_mm drift_na over 30 samples at every corner; the model's drift_na (metering mode, extracted core)
-     - model drift_na over 90 samples: -0.57 to +0.56 nA at tt and slow, -1.06 to +0.64 nA at fast (was -1.8 before the NMOS cascodes of doc/attempts/rel_error-4.md); it follows the calibrated code (doc/notes/gm-drift-dac-tempco.md; signoff/pending gm-drift)
+     - model drift_na over 90 samples (``signoff run signoff/tomeli.toml -j 6``): -0.50 to +0.32 nA at tt, -0.30 to +0.49 at slow, -0.71 to +0.24 at fast (was -1.8 before the NMOS cascodes of doc/attempts/rel_error-4.md); it follows the calibrated code (doc/notes/gm-drift-dac-tempco.md, doc/notes/dac-diode-tempco.md; signoff/pending gm-drift)
    * - R11
      - medium
      - Charge per pulse fell below its floor at the fast corner with a swing of one bare VGS.
-     - Swing set by an rppd (dV = 100 nA x 2.96 Mohm) on a replica of the level, so dV spreads +-10% with the resistor and not with VGS.
+     - Swing set by a resistor (dV = 100 nA x 2.96 Mohm) on a replica of the level, so dV spreads with the resistor and not with VGS; first rppd (+-10 %), now rhigh (+-25 %, chosen for its temperature coefficient, doc/attempts/rel_error-6.md).
      - conv (row q_per_pulse, every corner, extracted core); doc/crossings.md
-     - met at every corner and crossing (2.08 to 4.22 nC over the crossings); the +-15% spread target is missed at the crossings
+     - met at every corner: 1.97 to 4.56 nC (conv, extracted core (``signoff run signoff/tomeli.toml -j 6``)); crossings 2.08 to 4.22 nC with rppd (doc/crossings.md, an earlier netlist); the +-15% spread target is missed (signoff/pending q-spread)
    * - R12
      - medium
      - The residual window conflicted with LSB spread, DNL and area.
-     - Unit sinks of 45 um2 (gate) as separate instances, weak inversion; core budget 10,000 um2.
+     - Unit sinks as separate instances in weak inversion, 45 um2 of gate then 60 um2 (doc/attempts/dac_dnl-3.md); core budget 10,000 um2 (missed: 14,057 um2).
      - dac_mm (rows dac_dnl, dac_dnl_worst, dac_monotonic, 30 samples every corner); the model's residual row
-     - DAC rows met; residual met at every corner and sample: 1.38 to 3.02 nA (fast was up to 4.76 nA before the NMOS cascodes of doc/attempts/rel_error-4.md)
+     - DAC rows met (carry -0.33 to +0.37 LSB); residual met at every corner and sample: 1.10 to 2.75 nA (``signoff run signoff/tomeli.toml -j 6``) (fast was up to 4.76 nA before the NMOS cascodes of doc/attempts/rel_error-4.md); recorded on transistors at slow: 3.03 and 3.32 nA (doc/calibration_record.md)
    * - case 1
      - high
      - PULSE was not defined while HOLD is high: taken after the OR with HOLD, every HOLD edge would be a PULSE edge that the calibration counts.
@@ -102,19 +102,19 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - The Gm's output offset was 12 nA sigma (3 mV), three times its target: 4 um2 follower sinks in weak inversion pass their VT error 1:1 to the input; 1 to 2% of samples would end the search at code 0 or 63.
      - Follower sinks 64 um2 (four 2u/8u), followers 4u/40u, PMOS loads 180 um2, K copies 45 um2 each as separate instances, NMOS mirror 320 um2.
      - core_mm (rows core_ioff: 3 sigma within +-25 nA; core_reach: margin >= 2 LSB; 30 samples every corner)
-     - met: sigma 4.5 to 5.9 nA over corners and crossings, least margin 16.8 LSB (doc/crossings.md)
+     - met: sigma 4.9 to 5.2 nA, 3 sigma -18.0 to +13.6 nA, least margin 18.5 LSB (``signoff run signoff/tomeli.toml -j 6``); 4.5 to 5.9 nA over the crossings (doc/crossings.md, an earlier netlist)
    * - F2
      - medium
      - The comp bench's slow ramp was fixed at 0.55 to 0.75 V and barely bracketed the thresholds at slow and fast.
      - Ramp relative to the second instance's own VREF, from -90 mV to +50 mV and back to -80 mV; the run fails unless the hysteresis lies in 15 to 60 mV and the delay is positive.
      - comp bench and its tests (tests/cases/comp_*.sp); comp_mm (row comp_hyst)
-     - fixed; comp_hyst met at every sample
+     - fixed; comp_hyst met at every sample (26 to 42 mV); the thresholds are read on the ramp ahead of its 10 kohm, which the hysteresis switch's kick does not reach (doc/notes/comp-bench-kick.md)
    * - F3
      - medium
      - At ff, 70 C, 1.08 V the static VRST is 0.27 V, under the about 0.30 V that the Gm's NMOS output needs there: the ramp's first part runs with the output sink at its saturation edge.
      - Not mended: a reset level with less corner spread is needed (doc/notes/gm-fast-drift.md).
      - doc/crossings.md (conv and gm at the crossing)
-     - converts there (3.00 nC at 1 mA, 2.68 at 100 uA); listed in signoff/pending (f3-vrst-fast)
+     - converts there (3.00 nC at 1 mA, 2.68 at 100 uA; doc/crossings.md, an earlier netlist); listed in signoff/pending (f3-vrst-fast)
    * - F4
      - low
      - The corner benches used the typical code 29, which at fast leaves about -0.4 nA, a circuit the calibration would never leave.

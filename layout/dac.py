@@ -94,8 +94,7 @@ def build(ly):
     bands = [
         [(a2, "VSS")] + [(s, "VSS") for s in sw] + [(ncb, "VSS"), (shift, "VSS")],
         [(a1, "VSS")],
-        [(b1, "VDD"), (pab, "VDD"), (pzt, "VDD"), (nef, "VSS"), (ma, "VSS"), (vbt, "VSS"),
-],
+        [(b1, "VDD"), (pab, "VDD"), (pzt, "VDD"), (nef, "VSS"), (ma, "VSS"), (vbt, "VSS")],
         [(b2, "VDD")] + [(s, "VDD", x) for s, x in zip(sp, _lefts([a2] + sw)[1:])],
     ]
     w, h, spines = kit.place(cell, bands, ports=PORTS)

@@ -32,9 +32,6 @@ class BenchError(Exception):
     pass
 
 
-RELAXED = []                    # decks run again with reltol 1e-3 (see ngspice)
-
-
 def shifted_temps(t):
     """T + 10 C, stepped inward at the range's ends; both ways inside it."""
     if not T_MIN <= t <= T_MAX:
@@ -100,11 +97,13 @@ def ngspice(folder, name, text, required):
     """Run a deck and read its figures. Where an operating point needed ngspice's transient
     fallback (a state that is not a dc solution), the deck runs once more with reltol 1e-3 for
     every analysis, with which dynamic gmin stepping converged on the DAC's decks at slow, 0 C
-    (doc/notes/model-transient-op.md); a second fallback fails."""
+    (doc/notes/model-transient-op.md), and its first log stays as NAME.first.log; a second
+    fallback fails."""
+    first = folder / f"{name}.first.log"
+    first.unlink(missing_ok=True)
     log = run_deck(folder, name, text)
-    if records.TRANSIENT_OP in log:
-        RELAXED.append(name)
-        (folder / f"{name}.first.log").write_text(log)
+    if records.fell_back(log):
+        first.write_text(log)
         title, rest = text.split("\n", 1)
         retry = f"{title}\n.control\noption reltol=1e-3\n.endc\n{rest}"
         log = run_deck(folder, name, retry)
@@ -286,7 +285,7 @@ def run(folder, t):
     sup = tomeli.dac_current(ic, 63) - ic[63]
     out = {
         "code": search.code,
-        "op_relaxed": len(RELAXED),
+        "op_relaxed": len(list(folder.glob("*.first.log"))),
         "cal_err": int(search.err),
         "residual_na": (at[t]["short"] + p["leak"]) * 1e9,
         "residual_sum_na": residual * 1e9,

@@ -7,6 +7,11 @@ LOOKS_LIKE_FIGURE = re.compile(r"^[a-z][a-z_0-9]* =(\s|$)")
 TRANSIENT_OP = "Note: Transient op started"
 
 
+def fell_back(text):
+    """True when an ngspice log holds an operating point from its transient fallback."""
+    return any(line.strip().startswith(TRANSIENT_OP) for line in text.splitlines())
+
+
 class RecordError(Exception):
     """A record that is missing, incomplete or unreadable."""
 
@@ -14,15 +19,16 @@ class RecordError(Exception):
 def figures(text, required=()):
     """Every "name = number" line of an ngspice log, as a dict.
 
-    An ngspice error line, a figure line whose value is no finite number, a name printed twice
-    with two values, or a required name that is missing raises RecordError.
+    An operating point from ngspice's transient fallback, an ngspice error line, a figure line
+    whose value is no finite number, a name printed twice with two values, or a required name
+    that is missing raises RecordError.
     """
+    if fell_back(text):
+        raise RecordError("ngspice: an operating point came from its transient fallback "
+                          "(every homotopy failed), not from a dc solution")
     got = {}
     for raw in text.splitlines():
         line = raw.strip()
-        if line.startswith(TRANSIENT_OP):
-            raise RecordError("ngspice: an operating point came from its transient fallback "
-                              "(every homotopy failed), not from a dc solution")
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise RecordError(f"ngspice: {line}")
         if not LOOKS_LIKE_FIGURE.match(line):
