@@ -1,6 +1,9 @@
 conv: the whole front end converts a load current into pulses (transistors)
 .csparam iload_a={iload}
 .csparam vsupply={vdd}
+* pulses measured (benches/meas/conv.ctl): 10, or 5 under 50 uA, where a period is 60 us and more
+.param npul={iload < 5e-5 ? 5 : 10}
+.csparam npul={npul}
 .include $ROOT/spice/tomeli_afe.sp
 vdd   vdd 0 {vdd}
 vam   vdd vmac 0
@@ -49,8 +52,21 @@ cload pulse 0 50f
 .save v(pulse) v(xdut.rst) v(xdut.vint) v(xtwin.vrst) i(vam) i(vab)
 .control
 let tstop = 22e-6 + 12*4e-9/iload_a
-* largest step: 20 ns at 1 mA, 200 ns at 100 uA (a 150th of the period)
+* under 50 uA: 5 pulses, to the longest period that the search's threshold (C dV over the window)
+* and residual allow with Gm at 3 uS, 25 % under its design value
+if npul = 5
+  let cdv = $thr_s*66/32768
+  let ires = $ires_s
+  if ires < 0
+    let ires = 0
+  end
+  let tstop = 22e-6 + 6*cdv/(3e-6*50*iload_a + ires)
+end
+* largest step: 20 ns at 1 mA, 200 ns at 100 uA (a 150th of the period), at most 200 ns
 let tmax = 2e-11/iload_a
+if tmax > 200n
+  let tmax = 200n
+end
 tran 10n $&tstop 0 $&tmax
 .endc
 .include $ROOT/benches/meas/conv.ctl

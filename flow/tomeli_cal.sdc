@@ -30,7 +30,9 @@ set_max_delay [expr {$clk_period * $io_pct}] -ignore_clock_latency -from [get_po
 set_false_path -hold -from [get_ports RST_N]
 
 # outputs to the analog blocks and the SoC, each into one kit inverter (sg13g2_inv_1 A)
-set outs [get_ports {SHORT HOLD D[*] DONE ERR}]
+# PULSE_OUT (the macro's PULSE pin) is PULSE through one gate opened by DONE: its DONE path is
+# timed here, its PULSE path is one cell against a 40 ns pulse, in the other clock group
+set outs [get_ports {SHORT HOLD D[*] DONE ERR PULSE_OUT}]
 set_output_delay -clock CLK -max [expr {$clk_period * $io_pct}] $outs
 set_output_delay -clock CLK -min 0.0 $outs
 set_load 0.0031 $outs

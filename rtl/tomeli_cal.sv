@@ -9,7 +9,8 @@ module tomeli_cal (
     output logic       HOLD,
     output logic [5:0] D,
     output logic       DONE,
-    output logic       ERR
+    output logic       ERR,
+    output logic       PULSE_OUT
 );
 
     // cycle of a step (counts 0 to 69)
@@ -101,5 +102,8 @@ module tomeli_cal (
 
     assign SHORT = ~DONE;
     assign ERR   = cnt[2] & DONE;
+
+    // the macro's pin: quiet until DONE, the search counts PULSE itself
+    assign PULSE_OUT = PULSE & DONE;
 
 endmodule

@@ -23,6 +23,8 @@ one_flop_synchroniser#assign hit = seen_q[1];#assign hit = seen_q[0];
 release_not_synchronised#assign rst_n = rst_q[1];#assign rst_n = RST_N;
 done_not_reset#            DONE  <= 1'b0;#
 awake_when_done#cnt <= cnt + {6'd0, ~DONE};#cnt <= cnt + 7'd1;
+pin_ungated#assign PULSE_OUT = PULSE & DONE;#assign PULSE_OUT = PULSE;
+pin_gated_by_hold#assign PULSE_OUT = PULSE & DONE;#assign PULSE_OUT = PULSE & ~HOLD;
 M
 )
 

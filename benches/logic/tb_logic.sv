@@ -21,9 +21,10 @@ module tb_logic;
     logic       RST_N = 1'b1;
     logic       PULSE;
     logic       SHORT, HOLD, DONE, ERR;
+    logic       PULSE_OUT;
     logic [5:0] D;
 
-    tomeli_cal dut (.CLK, .RST_N, .PULSE, .SHORT, .HOLD, .D, .DONE, .ERR);
+    tomeli_cal dut (.CLK, .RST_N, .PULSE, .SHORT, .HOLD, .D, .DONE, .ERR, .PULSE_OUT);
     afe_model  afe (.SHORT, .HOLD, .D, .PULSE);
 
     always #(HALF) CLK = ~CLK;
@@ -55,6 +56,17 @@ module tb_logic;
     always @(negedge HOLD)
         if (watch && RST_N && !DONE) check(dut.seen === 1'b0, "counter not clear as the window opens");
 `endif
+
+    // the pin: no edge before DONE, each PULSE after it
+    int  n_pin_cal = 0, n_pin_done = 0;
+    int  case_pulses = 0;                 // PULSE edges before DONE in the last case
+    always @(PULSE_OUT)
+        if (watch && RST_N) begin
+            if (!DONE) n_pin_cal++;
+            if (PULSE_OUT && DONE) n_pin_done++;
+        end
+    always @(PULSE, DONE)
+        if (watch && RST_N) #(EPS) check(PULSE_OUT === (PULSE & DONE), "PULSE_OUT is not PULSE gated by DONE");
 
     // counts: PULSE edges while SHORT is high, shortest interval, counter sets
     int  n_pulse_cal = 0, n_pulse_sleep = 0, n_seen = 0;
@@ -198,7 +210,7 @@ module tb_logic;
         int             n;
         logic [9:0]    e;
         logic [31:0]    frozen;
-        int             seen0, sleep0;
+        int             seen0, sleep0, pin0;
         // pre-hold: reset outputs until the first trial code
         n = 0;
         forever begin
@@ -220,11 +232,15 @@ module tb_logic;
                 frozen = internal();
                 sleep0 = n_pulse_sleep;
                 seen0  = n_seen;
+                pin0   = n_pin_done;
+                check(n_pin_cal == 0, $sformatf("%0d PULSE_OUT edges before DONE", n_pin_cal));
             end
             if (j > J_DONE) check(internal() === frozen, "a register moved while asleep");
         end
         check(n_pulse_sleep >= sleep0 + 10, "under 10 PULSE while asleep: the sleep check saw no activity");
         check(n_seen == seen0, "counter set while asleep");
+        check(n_pin_done - pin0 == n_pulse_sleep - sleep0,
+              $sformatf("%0d PULSE_OUT pulses against %0d PULSE while asleep", n_pin_done - pin0, n_pulse_sleep - sleep0));
         check(DONE === 1'b1 && D === exp_final && ERR === exp_err,
               $sformatf("result D %0d ERR %b, expected %0d %b", D, ERR, exp_final, exp_err));
     endtask
@@ -233,13 +249,16 @@ module tb_logic;
     task automatic run_case(input string name, input real phase = 0.37, input int cut = -1,
                             input real cut_phase = 0.5, input int sleep_cycles = 20);
         real t_rel;
+        int  pulse0;
         cname = name;
+        pulse0 = n_pulse_cal;
         cases++;
         expect_search();
         check(!exp_ambiguous, "a trial's first pulse is within 5 ns of the window's end");
         watch = 1'b0;
         assert_reset();
         #(3.3 * T);
+        n_pin_cal = 0;
         watch = 1'b1;
         if (cut >= 0) begin
             release_at(phase, t_rel);
@@ -252,9 +271,10 @@ module tb_logic;
             release_at(phase, t_rel);
         follow(t_rel, sleep_cycles);
         watch = 1'b0;
-        $display("case: %s -> code %0d, ERR %b (expected %0d, %b), trials %0d %0d %0d %0d %0d %0d",
+        $display("case: %s -> code %0d, ERR %b (expected %0d, %b), trials %0d %0d %0d %0d %0d %0d, PULSE %0d and pin %0d before DONE",
                  name, D, ERR, exp_final, exp_err, exp_trial[0], exp_trial[1], exp_trial[2],
-                 exp_trial[3], exp_trial[4], exp_trial[5]);
+                 exp_trial[3], exp_trial[4], exp_trial[5], n_pulse_cal - pulse0, n_pin_cal);
+        case_pulses = n_pulse_cal - pulse0;
     endtask
 
     task automatic defaults();
@@ -285,6 +305,8 @@ module tb_logic;
             afe.vos = k * 1.0e-3;
             run_case($sformatf("offset %0d mV", k));
             check(!exp_err, $sformatf("case offset %0d mV: expected within reach", k));
+            if (k == -8 || k == -5 || k == 5 || k == 8)
+                check(case_pulses > 0, $sformatf("case offset %0d mV: no PULSE in the search, the pin's gate not exercised", k));
         end
         defaults(); afe.vos = -10.0e-3; run_case("offset -10 mV, past the end");
         check(exp_err && exp_final == 0, "case offset -10 mV: expected ERR at code 0");

@@ -5,15 +5,15 @@ module tb_reset;
 
     localparam real HALF = 15258.789;     // 32.768 kHz
     localparam real T    = 2.0 * HALF;
-    localparam int  MIN_SAMPLES = 2 * 1150 * 10;
+    localparam int  MIN_SAMPLES = 2 * 1150 * 11;
 
     logic       CLK   = 1'b0;
     logic       RST_N = 1'b1;             // registers start unknown
     logic       PULSE;
-    logic       SHORT, HOLD, DONE, ERR;
+    logic       SHORT, HOLD, DONE, ERR, PULSE_OUT;
     logic [5:0] D;
 
-    tomeli_cal dut (.CLK, .RST_N, .PULSE, .SHORT, .HOLD, .D, .DONE, .ERR);
+    tomeli_cal dut (.CLK, .RST_N, .PULSE, .SHORT, .HOLD, .D, .DONE, .ERR, .PULSE_OUT);
     afe_model  afe (.SHORT, .HOLD, .D, .PULSE);
 
     always #(HALF) CLK = ~CLK;
@@ -24,9 +24,9 @@ module tb_reset;
 
     always @(CLK)
         if (armed) begin
-            logic [9:0] o;
-            o = {SHORT, HOLD, DONE, ERR, D};
-            for (int k = 0; k < 10; k++) begin
+            logic [10:0] o;
+            o = {PULSE_OUT, SHORT, HOLD, DONE, ERR, D};
+            for (int k = 0; k < 11; k++) begin
                 samples++;
                 if (o[k] === 1'bx || o[k] === 1'bz) begin
                     unknown++;

@@ -2,24 +2,40 @@
 * The deck runs its transient in a .control section before this one. Expects the vectors
 * iload_a and vsupply (.csparam), the nodes pulse, xdut.rst, xdut.vint and xtwin.vrst (a twin
 * integrator whose level is undisturbed: the static VRST), the
-* ammeters vam (macro supply) and vab (bias input), and at least 10 pulses in the run.
-* A missing pulse, node or ammeter stops it with an ngspice error (no figure is printed).
+* ammeters vam (macro supply) and vab (bias input), and the vector npul: 10 measures the
+* period from PULSE's 2nd to 10th rise, 5 from the 1st to the 5th (the low loads, where each
+* period is long; the first ramp starts from the held level as every later one does).
+* A missing pulse, node, ammeter or npul stops it with an ngspice error (no figure is printed).
 .control
 let vh = vsupply/2
-meas tran m_t2 when v(pulse)=$&vh rise=2
-meas tran m_t4 when v(pulse)=$&vh rise=4
-meas tran m_t5 when v(pulse)=$&vh rise=5
-meas tran m_t10 when v(pulse)=$&vh rise=10
-let per = (m_t10 - m_t2)/8
-let ta = (m_t4 + m_t5)/2
+if npul = 10
+  let ra = 2
+  let rm = 4
+else
+  if npul = 5
+    let ra = 1
+    let rm = 2
+  else
+    echo "Error: conv: npul is $&npul, not 5 or 10"
+    quit 1
+  end
+end
+let rb = npul
+let rn = rm + 1
+meas tran m_ta when v(pulse)=$&vh rise=$&ra
+meas tran m_tm when v(pulse)=$&vh rise=$&rm
+meas tran m_tn when v(pulse)=$&vh rise=$&rn
+meas tran m_tb when v(pulse)=$&vh rise=$&rb
+let per = (m_tb - m_ta)/(rb - ra)
+let ta = (m_tm + m_tn)/2
 meas tran m_rw trig v(xdut.rst) val=$&vh rise=1 td=$&ta targ v(xdut.rst) val=$&vh fall=1 td=$&ta
 meas tran m_tf when v(xdut.rst)=$&vh fall=1 td=$&ta
 meas tran m_vo find v(xdut.vint) at=$&m_tf
 let tq1 = m_tf + 0.4*per
 let tq2 = m_tf + 0.9*per
 meas tran m_vrst avg v(xtwin.vrst) from=$&tq1 to=$&tq2
-meas tran m_iam avg i(vam) from=$&m_t2 to=$&m_t10
-meas tran m_iab avg i(vab) from=$&m_t2 to=$&m_t10
+meas tran m_iam avg i(vam) from=$&m_ta to=$&m_tb
+meas tran m_iab avg i(vab) from=$&m_ta to=$&m_tb
 let q_nc = iload_a*per*1e9
 let f_hz = 1/per
 let isupply_ua = (m_iam + m_iab)*1e6

@@ -2,7 +2,7 @@
 * (tests/cases/record_*.sp). The deck runs its transient in a .control section before this one.
 * Expects the vectors vsupply, trst (RST_N release), ttest and itest (a known current stepped
 * into VINT at ttest, after DONE) from .csparam; the nodes hold, short, pulse, d0..d5, done, err at
-* logic level; the vectors vint, vref and the bias nodes s_igm, s_vbn, s_vp2. Seven HOLD falls
+* logic level, pin (the macro's PULSE pin, gated by DONE); the vectors vint, vref and the bias nodes s_igm, s_vbn, s_vp2. Seven HOLD falls
 * after trst (six windows, then the release at DONE) and six rises.
 * Prints: n_b5 .. n_b0    PULSE rises in each window (HOLD low), bit 5 first
 *         code_counts     the code those counts give: a bit kept at one pulse or more, then one
@@ -11,6 +11,7 @@
 *         rec_err         ERR at the end;  done_ms  DONE rising
 *         short_fall_ms   SHORT falling, the only time after trst
 *         hold_pulses     PULSE rises while HOLD is high, from the start to DONE
+*         pin_pulses      rises of the macro's PULSE pin from the start to DONE (none expected)
 *         w5_ms           bit-5 window start (HOLD's first fall after trst)
 *         set5_ms         the first trial bit set (D5 rising after trst)
 *         settle_ms_X     last time, up to 1 us before set5_ms, that bias node X was more than
@@ -65,6 +66,10 @@ let p0 = pb[0,nt-2]
 let prise = p1 gt p0
 let hold_pulses = mean(prise*h1*(t1 le m_done))*length(t1)
 let hold_pulses = floor(hold_pulses + 0.5)
+let qb = v(pin) gt vh
+let qrise = qb[1,nt-1] gt qb[0,nt-2]
+let pin_pulses = mean(qrise*(t1 le m_done))*length(t1)
+let pin_pulses = floor(pin_pulses + 0.5)
 * ---- windows: fall k to rise k ----
 set code_s = 0
 let k = 1
@@ -116,6 +121,7 @@ echo "rec_err = $&rec_err"
 echo "done_ms = $&done_ms"
 echo "short_fall_ms = $&short_fall_ms"
 echo "hold_pulses = $&hold_pulses"
+echo "pin_pulses = $&pin_pulses"
 echo "w5_ms = $&w5_ms"
 * ---- bias settling against the first trial bit and the bit-5 window (R4) ----
 * reference: each node's value at the end; a code change kicks the DAC's gate lines, so the

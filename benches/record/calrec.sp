@@ -55,7 +55,7 @@ aadc  [clka rsta pulse] [clk rstn pulsed] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
 *
 * ---- tomeli_cal (rtl/tomeli_cal.sv) in Icarus ----
-acal  [clk rstn pulsed] [sh ho dd5 dd4 dd3 dd2 dd1 dd0 dn er] calm
+acal  [clk rstn pulsed] [sh ho dd5 dd4 dd3 dd2 dd1 dd0 dn er po] calm
 .model calm d_cosim simulation="ivlng" sim_args=["cal.vvp"]
 *
 * ---- outputs: bridges to VDD-level sources, then kit inverters into the afe ----
@@ -78,12 +78,13 @@ xd3   d3 d3s vdd 0 sg13g2_inv_1
 xd2   d2 d2s vdd 0 sg13g2_inv_1
 xd1   d1 d1s vdd 0 sg13g2_inv_1
 xd0   d0 d0s vdd 0 sg13g2_inv_1
-* DONE and ERR observed only
-adaco [dn er] [donen errn] daco
+* DONE, ERR and the macro's PULSE pin observed only
+adaco [dn er po] [donen errn pinn] daco
 .model daco dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2n t_fall=2n
 bdn   done 0 v = v(vdd)*v(donen)
 ber   err 0 v = v(vdd)*v(errn)
-.save v(vdd) v(pulse) v(hold) v(short) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(done) v(err)
+bpin  pin 0 v = v(vdd)*v(pinn)
+.save v(vdd) v(pulse) v(pin) v(hold) v(short) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(done) v(err)
 .save v(xdut.vint) v(xdut.vref) v(xdut.igm) v(xdut.xc.xdac_vbn) v(xdut.xc.xdac_vp2)
 .endif
 

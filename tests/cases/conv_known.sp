@@ -13,6 +13,7 @@ conv measurement, known answer: a 30 us pulse train at iload 100 uA
 * 300 ns of each period (2.1 uA over whole periods) plus 0.1 uA at the bias input.
 .csparam iload_a=1e-4
 .csparam vsupply=1.2
+.csparam npul=10
 .subckt known_integ
 vl vrst 0 0.35
 .ends
@@ -28,6 +29,7 @@ vam a 0 0
 ib 0 b 0.1u
 vab b 0 0
 .control
+
 tran 1n 300u
 .endc
 .include ../../benches/meas/conv.ctl

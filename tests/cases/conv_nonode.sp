@@ -4,6 +4,7 @@ conv measurement, garbled input: the twin integrator has no node vrst, which mus
 * cannot be read, so the run must stop with an error.
 .csparam iload_a=1e-4
 .csparam vsupply=1.2
+.csparam npul=10
 .subckt known_integ
 vl vlevel 0 0.35
 .ends
@@ -19,6 +20,7 @@ vam a 0 0
 ib 0 b 0.1u
 vab b 0 0
 .control
+
 tran 1n 300u
 .endc
 .include ../../benches/meas/conv.ctl

@@ -4,6 +4,7 @@ conv measurement, missing input: only 6 pulses in the run (needs 10), which must
 * so the period cannot be measured and the run must stop with an error, not print a figure.
 .csparam iload_a=1e-4
 .csparam vsupply=1.2
+.csparam npul=10
 .subckt known_integ
 vl vrst 0 0.35
 .ends
@@ -19,6 +20,7 @@ vam a 0 0
 ib 0 b 0.1u
 vab b 0 0
 .control
+
 tran 1n 170u
 .endc
 .include ../../benches/meas/conv.ctl

@@ -33,6 +33,7 @@ vd2 d2 0 1.2
 vd1 d1 0 1.2
 vd0 d0 0 1.2
 vs short 0 pwl(0 1.2 2.5m 1.2 2.5001m 0)
+vpin pin 0 0
 vdn done 0 pwl(0 0 2.5m 0 2.5001m 1.2)
 ver err 0 pwl(0 0 2.5m 0 2.5001m 1.2)
 vi vi 0 pwl(0 0.4 2.5m 0.4 2.675m 0.75 2.6751m 0.4 2.85m 0.75 2.8501m 0.4 3.0m 0.6998

@@ -20,6 +20,7 @@ vd2 d2 0 1.2
 vd1 d1 0 0
 vd0 d0 0 0
 vs short 0 pwl(0 1.2 2.5m 1.2 2.5001m 0)
+vpin pin 0 0
 vdn done 0 pwl(0 0 2.5m 0 2.5001m 1.2)
 ver err 0 0
 vi vi 0 pwl(0 0.4 2.5m 0.4 2.85m 0.75 2.8501m 0.4 3.0m 0.549 3.067m 0.75 3.0671m 0.4 3.2m 0.799)

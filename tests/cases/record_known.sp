@@ -12,6 +12,7 @@ calrec measurement, known answer: windows 3 0 1 2 0 1 give code 45, one back 44;
 * expect done_ms 2.5
 * expect short_fall_ms 2.5
 * expect hold_pulses 1
+* expect pin_pulses 2
 * expect w5_ms 1.1
 * expect settle_ms_igm 0.35
 * expect settle_ms_vbn 0.8872
@@ -25,7 +26,8 @@ calrec measurement, known answer: windows 3 0 1 2 0 1 give code 45, one back 44;
 * (2.5 ms); a PULSE at 0.5 ms with HOLD high. D = 101100. VINT held at 0.4 V until DONE, then
 * rises 1 V/ms (2 nA into 2 pF); the 4 nA step at 3 ms makes it 3 V/ms. VREF 0.7 V, mid-ramp
 * 0.55 V. D5 rises at 1.05 ms; s_vbn settles last before it (0.887 ms), is kicked 4 mV at
-* 1.06 ms and is 3.12 mV above its final value when the bit-5 window opens.
+* 1.06 ms and is 3.12 mV above its final value when the bit-5 window opens. The pin pulses at
+* 0.7 and 1.9 ms, before DONE, and at 2.6 ms, after it.
 .csparam vsupply=1.2
 .csparam trst=50u
 .csparam ttest=3m
@@ -45,6 +47,8 @@ vd2 d2 0 1.2
 vd1 d1 0 0
 vd0 d0 0 0
 vs short 0 pwl(0 1.2 2.5m 1.2 2.5001m 0)
+vpin pin 0 pwl(0 0 0.7m 0 0.7001m 1.2 0.702m 1.2 0.7021m 0 1.9m 0 1.9001m 1.2 1.902m 1.2 1.9021m 0
++ 2.6m 0 2.6001m 1.2 2.602m 1.2 2.6021m 0)
 vdn done 0 pwl(0 0 2.5m 0 2.5001m 1.2)
 ver err 0 0
 vi vi 0 pwl(0 0.4 2.5m 0.4 2.85m 0.75 2.8501m 0.4 3.0m 0.549 3.067m 0.75 3.0671m 0.4 3.2m 0.799)

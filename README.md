@@ -31,11 +31,13 @@ plan's own targets not yet met are in signoff/pending.
                     │                             VRST level boosted while RST, VREF branch
                     └ ICMP 50 nA ─► tomeli_comp ◄─ VINT, VREF
                                     hysteresis, minimum reset width, RST = fired OR HOLD ─► integ
-                                    PULSE = fired AND NOT HOLD ─► SoC counter
-    tomeli_cal (rtl/, logic): CLK 32.768 kHz, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR
+                                    PULSE = fired AND NOT HOLD ─► tomeli_cal
+    tomeli_cal (rtl/, logic): CLK 32.768 kHz, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR,
+                              PULSE_OUT = PULSE AND DONE ─► the macro's PULSE pin (SoC counter)
 
 tomeli_afe (spice/tomeli_afe.sp) holds the analog blocks with the ports VDD VSS INP INN IBIAS
-SHORT HOLD D0..D5 PULSE; tomeli_cal drives SHORT, HOLD and D and reads PULSE.
+SHORT HOLD D0..D5 PULSE; tomeli_cal drives SHORT, HOLD and D, reads PULSE, and passes it to
+the macro's pin only once DONE.
 
 ## Results
 

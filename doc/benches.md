@@ -59,13 +59,19 @@ The whole front end converts a load current into pulses (transistors).
     HOLD is released at 20 us, after the bias tree settles. SHORT stays low (metering).
     DAC code: the one the calibration ends on at this corner, found first on the trim fixture
     (benches/trim.inc, search benches/meas/trim.ctl), which is then removed before the transient.
+    From 50 uA up it measures 10 pulses, to 22 us plus 12 periods of 4 nC, largest step a 150th
+    of the period (20 ns at 1 mA, 200 ns at 100 uA). Under 50 uA (row conv_10u) it measures 5
+    pulses, to 22 us plus 6 of the longest periods that the search's threshold (C dV over the
+    window) and residual allow with Gm 25 % low (about 1.1 ms at 10 uA, tt), largest step 200 ns:
+    a 2 us step stopped ngspice with 'timestep too small' at the first reset.
     Prints: code, ires_na, thr_na, cal_err (the search, benches/meas/trim.ctl)
-            q_nc       load current x mean pulse period, pulses 2 to 10 (8 periods after the first)
+            q_nc       load current x mean pulse period: pulses 2 to 10 (8 periods after the
+                       first), or 1 to 5 under 50 uA (4 periods, each ramp from the held level)
             f_hz       1 / mean period
             isupply_ua average current from VDD (macro pins, not the load) plus the bias input,
                        over the same whole periods, from the transient
-            reset_ns   RST width at VDD/2 of the fifth pulse
-            vopen_mv   VINT when RST falls through VDD/2 (switch opening), fifth pulse, less the
+            reset_ns   RST width at VDD/2 of the fifth pulse (the third under 50 uA)
+            vopen_mv   VINT when RST falls through VDD/2 (switch opening), same pulse, less the
                        static VRST: the level of a twin tomeli_integ (own tomeli_bias, RST held
                        low) at the same corner, since at 1 mA the front end's own idle level never
                        settles between resets (it dips after each one; doc/notes/conv-static-vrst.md)

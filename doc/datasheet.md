@@ -25,9 +25,10 @@ passives bcs); "30 samples" means 30 fixed-seed mismatch samples at each corner.
     │        │ net current into VINT                                            │
     │        ▼                                                                  │
     │  tomeli_integ: 2 pF, reset switch to VRST ◄── RST ── tomeli_comp: VTH+/-, │
-    │                                                      reset timer ─► PULSE ─┼─► PULSE
+    │                                                      reset timer ─► PULSE  │
     │  tomeli_bias: IBIAS ─► 50 nA copies to Gm, levels, comparator             │◄── IBIAS
     │  tomeli_cal (logic): CLK, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR  │◄── CLK, RST_N
+    │                      PULSE AND DONE ─► PULSE_OUT ───────────────────────────┼─► PULSE
     │                                                               DONE, ERR ──┼─►
     └───────────────────────────────────────────────────────────────────────────┘
 
@@ -47,7 +48,7 @@ Q = C dV / (Gm R_shunt) = 2 pF x 0.3 V / (4 uS x 50 ohm) = 3 nC.
 | IBIAS | in, current | 100 nA into the pin | bias; every internal current is a copy of it |
 | CLK | in | CMOS, VDD | 32.768 kHz; used only during calibration |
 | RST_N | in | CMOS, VDD | active low, asynchronous; rising edge starts the calibration |
-| PULSE | out | CMOS, VDD | one pulse per charge quantum, 70 to 85 ns wide; low while calibrating |
+| PULSE | out | CMOS, VDD | one pulse per charge quantum, as wide as the reset (the row "reset (pulse) width" below); gated by DONE, so low through the whole calibration |
 | DONE | out | CMOS, VDD | high once calibration has finished; metering from then on |
 | ERR | out | CMOS, VDD | high with DONE when the offset was beyond the DAC's reach |
 

@@ -19,9 +19,14 @@ and names its command.
 | D[5:0] | out | trim DAC code (tomeli_dac D0..D5) |
 | DONE | out | 1: search over, metering; stays until the next reset |
 | ERR | out | 1 with DONE when the search ended at code 0 or 63 |
+| PULSE_OUT | out | the macro's PULSE pin: PULSE AND DONE, low through the whole search |
 
-Every output is a flip-flop, except SHORT (the inverse of the DONE flip-flop) and ERR (the AND of a
-flip-flop set two cycles earlier with DONE), so no output glitches.
+Every output is a flip-flop, except SHORT (the inverse of the DONE flip-flop), ERR (the AND of a
+flip-flop set two cycles earlier with DONE) and PULSE_OUT, so no output but PULSE_OUT glitches.
+PULSE_OUT is one AND gate: the search counts the ungated PULSE, and nothing it does reaches the
+SoC's counter (at +5 mV and slow the recorded search made 44 pulses before DONE, at +8 mV about
+110, doc/calibration_record.md). A pulse under way as DONE rises leaves the pin shortened; the
+reset (RST_N low) clears DONE and so the pin at once.
 
 ## Sequence and timing
 
@@ -101,6 +106,13 @@ The bench shows both halves: with the model's PULSE held low in HOLD, the counte
 when no pulse is due; and with a comparator that ORs HOLD into PULSE (the fault of case 1), the
 search still ends on the same codes.
 
+The pin: in every case the bench counts PULSE_OUT's edges before DONE (none allowed), checks
+PULSE_OUT against PULSE AND DONE 2 ps after every PULSE or DONE edge, and counts each PULSE
+after DONE on the pin; at -8, -5, +5 and +8 mV it also checks that the search itself pulsed, so
+that the gate is exercised (`make logic`: at -8 mV 3 PULSE and 0 pin edges before DONE, at +5
+mV 78 and 0). Two planted RTL bugs, the pin ungated and the pin gated by HOLD in place of DONE,
+are caught by `benches/logic/mutants.sh` (17 mutants, none missed).
+
 ## Synthesis
 
     yosys -p "read_liberty -lib $LIB; read_slang rtl/tomeli_cal.sv --top tomeli_cal;
@@ -108,7 +120,7 @@ search still ends on the same codes.
               opt_clean -purge; check -assert; stat -liberty $LIB"
     LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-gives 102 cells (limit 300), of which 21 are sg13g2_dfrbpq_1, 1,774 um2 of cell area, and no
+gives 105 cells (limit 300), of which 21 are sg13g2_dfrbpq_1, 1,827 um2 of cell area, and no
 problem in `check -assert`.
 
 **Leakage.** `benches/logic/leakage.sh` runs this command and sums the cell_leakage_power of the
@@ -117,9 +129,9 @@ voltage. It exits non-zero when yosys fails, the counts don't add up, or a cell 
 
 | Liberty | leakage | current |
 |---|---|---|
-| typical 1.2 V, 25 C | 19.68 nW | 16.40 nA |
-| slow 1.08 V, 125 C | 87.65 nW | 81.16 nA |
-| fast 1.32 V, -40 C | 44.23 nW | 33.51 nA |
+| typical 1.2 V, 25 C | 19.92 nW | 16.60 nA |
+| slow 1.08 V, 125 C | 88.25 nW | 81.71 nA |
+| fast 1.32 V, -40 C | 45.31 nW | 34.32 nA |
 
 The plan allows 0.02 uA for the logic asleep, at typical. The flip-flops carry 10.72 nW of the
 typical figure (0.51 nW each; the kit has no cheaper one with reset, and none without). This is an
@@ -194,14 +206,14 @@ run.sh.
 
 ## Checks of the bench
 
-- `benches/logic/mutants.sh` plants 15 bugs in copies of the RTL and runs the bench on each; all
-  15 are caught: counter not cleared between windows (21,296 failed checks), cleared one cycle
+- `benches/logic/mutants.sh` plants 17 bugs in copies of the RTL and runs the bench on each; all
+  17 are caught: counter not cleared between windows (21,296 failed checks), cleared one cycle
   before the window ends (33,377), window of 65 (3,783) or 67 cycles (654), pre-hold one cycle
   short (108) or long (106), one hold cycle (1,827), no step back (2,277), no ERR at 63 (92), ERR
-  before DONE (20, ERR shown from the final code on), decision inverted (40,660), a one-flop
+  before DONE (20, ERR shown from the final code on), decision inverted (40,662), a one-flop
   synchroniser (1,959, caught by the case-1 cases with PULSE = fired OR HOLD), release not
-  synchronised (109), DONE not reset (52,766 and 7,230 unknown outputs), counter running after
-  DONE (3,380).
+  synchronised (109), DONE not reset (52,770), counter running after DONE (3,380), the PULSE pin
+  ungated (8,389) or gated by HOLD in place of DONE (8,352).
 - tests/faults/logic_counter_not_cleared.patch, the planted fault of the sign-off (fails =
   spec:logic_bench): with it applied by `patch -p1` to a copy, run.sh prints `failures = 21296`.
 - `benches/logic/test_figure.sh` runs figure.sh on the cases tests/cases/logic_fig_*.txt (a known
