@@ -12,8 +12,8 @@
 #   make model    the error model at typical (model bench, one run; signoff sim)
 #   make logic    tomeli_cal's bench and reset test in Icarus (benches/logic/run.sh)
 #   make flow     tomeli_cal through the kit's stock OpenROAD flow, timed at slow and fast
-#   make calrecord  one power-up calibration on transistors at slow, offsets of both signs
-#                 (outside CI, about an hour; doc/calibration_record.md)
+#   make calrecord  one power-up calibration on transistors at slow, at +-5 mV and at the
+#                 model's worst offset (outside CI, about an hour each; doc/calibration_record.md)
 #   make plots    the datasheet's figures from a sign-off run's folder (doc/plots.py)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -59,9 +59,13 @@ logic:
 flow:
 	flow/run.sh
 
+# three offsets: +-5 mV, and the model's least-margin sample of residual_halflsb at slow (its
+# offset less the nominal sample's, doc/calibration_record.md)
+VOS_WORST ?= -1.74e-3
 calrecord: layout
 	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=5e-3 --out build/record/pos
 	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=-5e-3 --out build/record/neg
+	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=$(VOS_WORST) --out build/record/worst
 
 # the datasheet's figures read a whole sign-off run (make signoff) and the record's folders
 plots:

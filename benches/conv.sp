@@ -62,10 +62,11 @@ if npul = 5
   end
   let tstop = 22e-6 + 6*cdv/(3e-6*50*iload_a + ires)
 end
-* largest step: 20 ns at 1 mA, 200 ns at 100 uA (a 150th of the period), at most 200 ns
+* largest step: 20 ns at 1 mA, 200 ns at 100 uA (a 150th of the period); 100 ns under 50 uA,
+* where 200 ns stopped ngspice at slow ('timestep too small' at a reset)
 let tmax = 2e-11/iload_a
-if tmax > 200n
-  let tmax = 200n
+if npul = 5
+  let tmax = 100n
 end
 tran 10n $&tstop 0 $&tmax
 .endc

@@ -1,4 +1,9 @@
 dac_mm: trim DAC steps, bit weights and carry DNL from twelve operating points
+* View: the schematic of tomeli_dac (spice/tomeli_dac.sp), not the extracted core. Through the
+* extracted tomeli_core each of the twelve operating points costs about 1.5 s of gmin stepping
+* (the model bench's decks at tt), about 20 s a run against 0.55 s here, some 30 core-minutes
+* over the 91 runs, which CI's time does not hold. The extracted core's DAC is judged by the
+* model (residual, the search on measured codes) and core_mm.
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_dac.sp
 vdd  vdd 0 {vdd}

@@ -19,18 +19,6 @@ vout  out 0 0.5
 xdut  vcore 0 vdd inn short d0 d1 d2 d3 d4 d5 out igm tomeli_core
 .control
 dc iload 0 1.1m 10u
-let iout = i(vout)
-let n0 = iout[0]
-let n1 = iout[1]
-let n50 = iout[100]
-let gm_us = (n1 - n0)/0.0005*1e6
-let g50_us = (n50 - n0)/0.05*1e6
-let gm50_dev_pct = (g50_us/gm_us - 1)*100
-let ioff_na = n0*1e9
-let idd_ua = i(vsup)[0]*1e6
-echo "gm_us = $&gm_us"
-echo "gm50_dev_pct = $&gm50_dev_pct"
-echo "ioff_na = $&ioff_na"
-echo "idd_ua = $&idd_ua"
 .endc
+.include $ROOT/benches/meas/gm.ctl
 .end

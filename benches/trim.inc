@@ -29,4 +29,4 @@ xtc   tdd 0 tdd tdd tshort td0 td1 td2 td3 td4 td5 tout tigm tomeli_core
 * OUT held at mid-ramp, the mean of the static VRST and VREF
 btm   tm 0 v = 0.5*(v(tvref) + v(xti.vrst))
 vtm   tout tm 0
-.save v(tvref) v(xti.vrst) i(vtc) i(vtm)
+.save v(tvref) v(xti.vrst) v(tout) i(vtc) i(vtm)

@@ -57,8 +57,8 @@ def arrays():
     pm.col(3000, ["VDD", "Q1"]).col(3000, ["VDD", "Q1"]).spine("D1")
     pm.col(3000, ["VDD", "Q2"]).chain(3000, 2, "VDD", "D2").chain(3000, 2, "VDD", "D2")
     pm.spine("D2").dummy(1000, "VDD")
-    # cascode bias mirror; SHORT inverter's PMOS
-    bq = Groups("p", "BQ", [10000]).spine().col(2000, ["VDD", "BQ"]).col(2000, ["VDD", "VCN"]).tap()
+    # VCP diode and VCN's source (0.15u/20u stacks); SHORT inverter's PMOS
+    bq = Groups("p", "VCP", [10000]).spine().chain(150, 2, "VDD", "VCP").chain(150, 2, "VDD", "VCN").tap()
     pinv = Groups("p", "SHORT", [130]).spine().col(500, ["VDD", "SHB"])
     # NMOS mirror, 4 x 8u/10u a side in two columns: input halves outside, output inside
     nmir = Groups("n", "Q3", [10000, 10000]).tap().dummy(1000, "VSS").spine()
@@ -83,12 +83,12 @@ def arrays():
     # NMOS cascode bias replicas, cascodes (XCN1 in two halves about XCN2), SHORT inverter
     bn2 = Groups("n", "VCN", [8000]).spine().col(500, ["BR", "VCN"])
     bn1 = Groups("n", "BR", [10000]).spine().col(500, ["VSS", "BR"])
-    ncas = Groups("n", "VCN", [4000]).dummy(1000, "VSS").col(12000, ["Q4", "Q3"])
-    ncas.col(12000, ["Q5", "OUT"]).col(12000, ["Q4", "Q3"]).spine().dummy(1000, "VSS")
+    ncas = Groups("n", "VCN", [4000]).dummy(1000, "VSS").col(8500, ["Q4", "Q3"])
+    ncas.col(12000, ["Q5", "OUT"]).col(8500, ["Q4", "Q3"]).spine().dummy(1000, "VSS")
     inv = Groups("n", "SHORT", [130]).spine().col(300, ["VSS", "SHB"]).tap()
-    # PMOS cascodes and their replica, in a row with the switches
+    # PMOS cascodes, in a row with the switches
     pcas = Groups("p", "VCP", [1000]).dummy(1000, "VDD").col(4000, ["Q1", "OUT"])
-    pcas.col(4000, ["Q2", "Q3"]).col(2000, ["BQ", "VCP"]).spine().dummy(1000, "VDD").tap()
+    pcas.col(4000, ["Q2", "Q3"]).spine().dummy(1000, "VDD").tap()
     # input switches: GP's dummies and GN's switches mirrored about the middle
     sw = Groups("p", "VDD", [500]).tap().col(1000, ["INP", "SP"]).spine("VDD")
     sw.col(1000, ["INP", "SP"]).spine("VSS").col(1000, ["INN", "SN"]).spine("SHORT")

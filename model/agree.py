@@ -22,10 +22,12 @@ def main():
                         tstop=f"{tstop:.4e}", tmax="200n")
     f = bench.ngspice(folder, "agree",
                       bench.deck("model agreement", ["core.inc", "code.inc"], "agree.ctl",
-                                 bench.code_params(search.code), pre),
+                                 bench.code_params(search.code), pre,
+                                 f".include {bench.ROOT / 'benches/model/period.ctl'}"),
                       ("period_100u_ns",))
     f_tran = 1.0 / (f["period_100u_ns"] * 1e-9)
     print(f"code = {search.code}")
+    print(f"op_relaxed = {len(list(folder.glob('*.first.log')))}")
     print(f"f100u_model_hz = {f_model:.6g}")
     print(f"f100u_tran_hz = {f_tran:.6g}")
     print(f"f100u_dev_pct = {(f_model / f_tran - 1) * 100:.6g}")

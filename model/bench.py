@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations and the error model"""
 import glob
+import math
 import os
 import pathlib
 import subprocess
@@ -20,10 +21,10 @@ TIMEOUT_S = 900
 
 LEVEL_FIGURES = ("leak_pa", "vref_v", "vref_low_v", "vrst_hold_v", "vrst_v", "vth_hi_off_mv",
                  "vth_lo_off_mv", "cfix_pf")
-DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-DAC_FIGURES = tuple(f"icode_{k}_na" for k in DAC_CODES) + ("gac_ns", "ccore_pf")
+DAC_CODES = (0, 32, 63)
 TRAN_FIGURES = ("vref_check_v", "vopen1_mv", "vopen2_mv", "delay_ns", "reset_ns",
                 "period_1m_ns")
+N_RAMP = 13                     # search ramps: levels from the held level to VTH+
 N_LOAD = 45                     # Gm curve: 0 to 1.1 mA in 25 uA steps
 SAME_DRAW_V = 1e-5              # VREF of two decks of one sample: same mismatch draws
 
@@ -127,12 +128,19 @@ def run_deck(folder, name, text):
     return log
 
 
-def levels(folder):
-    """Deck A, no core: VREF, static VRST, leakage into VINT, thresholds."""
+def levels(folder, shifts):
+    """Deck A, no core: VREF, static VRST, leakage into VINT, thresholds; then VREF, static
+    VRST and VTH+ at each shifted temperature (ramp.ctl)."""
+    vdd = float(env("SIGNOFF_VDD"))
+    post = []
+    for ts in shifts:
+        post.append(control(vdd=vdd, tr=f"{ts:g}", tname=f"{ts:g}"))
+        post.append(f".include {ROOT / 'benches/model/ramp.ctl'}")
     f = ngspice(folder, "levels",
-                deck("model levels", ["code.inc", "standin.inc"], "levels.ctl",
-                     code_params(0) + "\n.param igm=0 gout=0 vmid=0.5 cgm=1e-18"),
-                LEVEL_FIGURES)
+                deck("model levels", ["code.inc", "igmload.inc"], "levels.ctl",
+                     code_params(0), postamble="\n".join(post)),
+                LEVEL_FIGURES + tuple(f"{k}_at_{ts:g}" for ts in shifts
+                                      for k in ("vth_hi_off", "vref", "vrst")))
     p = {"leak": f["leak_pa"] * 1e-12, "vref": f["vref_v"], "vrst": f["vrst_v"],
          "vrst_hold": f["vrst_hold_v"], "vref_low": f["vref_low_v"], "off_hi": f["vth_hi_off_mv"] * 1e-3,
          "off_lo": f["vth_lo_off_mv"] * 1e-3, "c_fix": f["cfix_pf"] * 1e-12}
@@ -143,17 +151,119 @@ def levels(folder):
         raise BenchError(f"swing {p['vth'] - p['vrst']:.3f} V: the levels are wrong")
     p["vmid"] = (p["vrst"] + p["vref"]) / 2
     p["vlo"] = p["vrst"] + 0.02
+    p["shifted"] = {ts: {k: f[f"{k}_at_{ts:g}"] for k in ("vth_hi_off", "vref", "vrst")}
+                    for ts in shifts}
     return p
 
 
+def code_list(codes):
+    """The netlist line that maps the index source of codes.inc to a list of codes."""
+    pts = ", ".join(f"{j}, {c}" for j, c in enumerate(codes))
+    if len(codes) == 1:
+        pts += f", 1, {codes[0]}"
+    return f"bcode cd 0 v = pwl(v(xc), {pts})"
+
+
 def dac(folder, p):
-    """Deck B, with the core: single-bit currents, output conductance, capacitance."""
-    pre = control(vdd=float(env("SIGNOFF_VDD")), vmid=f"{p['vmid']:.6f}")
-    f = ngspice(folder, "dac", deck("model dac", ["core.inc", "code.inc"], "dac.ctl",
-                                    code_params(0), pre), DAC_FIGURES)
-    p["icode"] = {k: f[f"icode_{k}_na"] * 1e-9 for k in DAC_CODES}
+    """Deck B, with the core: zero-input currents at codes 0, 32 and 63 (one sweep of the
+    code), output conductance and capacitance."""
+    pre = control(vdd=float(env("SIGNOFF_VDD")), vmid=f"{p['vmid']:.6f}",
+                  ilast=len(DAC_CODES) - 1, i32=DAC_CODES.index(32))
+    f = ngspice(folder, "dac", deck("model dac", ["core.inc", "codes.inc"], "dac.ctl",
+                                    code_list(DAC_CODES), pre), ("ccore_pf", "gac_ns"))
+    rows = records.table((folder / "codes.dat").read_text(), 2, len(DAC_CODES))
+    p["icode"] = {k: r[1] for k, r in zip(DAC_CODES, rows)}
     p["g"] = f["gac_ns"] * 1e-9
     p["c"] = p["c_fix"] + f["ccore_pf"] * 1e-12
+
+
+def ramp_levels(v0, v1, v_mid, n):
+    """Levels of the search's ramps: steps of (v1 - v0) / (n - 1) through v_mid, from the
+    first at or under v0 to the first at or over v1 (v_mid one of them: the residual)."""
+    dv = (v1 - v0) / (n - 1)
+    below = math.ceil((v_mid - v0) / dv - 1e-9)
+    above = math.ceil((v1 - v_mid) / dv - 1e-9)
+    return v_mid - below * dv, dv, below + above + 1
+
+
+def ramps(folder, p, codes, name):
+    """Deck S, with the core: the zero-input current at each code along the search's ramp,
+    from the held level to VTH+ (about N_RAMP levels, one at mid-ramp)."""
+    start, dv, n = ramp_levels(p["vrst_hold"], p["vth"], p["vmid"], N_RAMP)
+    pre = control(vdd=float(env("SIGNOFF_VDD")), v0=f"{start:.9f}",
+                  v1=f"{start + (n - 0.5) * dv:.9f}", dv=f"{dv:.9f}", ilast=len(codes) - 1)
+    ngspice(folder, name, deck("model search ramps", ["core.inc", "codes.inc"], "search.ctl",
+                               code_list(codes), pre), ("ramps_done",))
+    rows = records.table((folder / "ramps.dat").read_text(), 2, n * len(codes))
+    out = {}
+    for j, code in enumerate(codes):
+        part = rows[j * n:(j + 1) * n]
+        vs = [start + k * dv for k in range(n)]
+        if max(abs(r[0] - v) for r, v in zip(part, vs)) > 1e-6:
+            raise BenchError(f"ramp of code {code}: levels {part[0][0]} to {part[-1][0]} V "
+                             f"against {vs[0]} to {vs[-1]} V")
+        out[code] = (vs, [r[1] for r in part])
+    return out
+
+
+def shifted_ramp(curves, leak, shift):
+    """The search's view of measured ramps: the core's current plus leakage and a shift."""
+    def ramp(code):
+        if code not in curves:
+            raise tomeli.MissingCode(code)
+        vs, cur = curves[code]
+        return vs, [i + leak + shift for i in cur]
+    return ramp
+
+
+def line(two, v):
+    """A guess's straight ramp (two points) at v, inside or outside its ends."""
+    (va, vb), (ia, ib) = two
+    return ia + (ib - ia) * (v - va) / (vb - va)
+
+
+def guided(curves, guess):
+    """Measured ramps where there are any; elsewhere the guess, moved by the nearest measured
+    code's difference from its own guess (to choose the codes of the next deck only)."""
+    out = dict(guess)
+    for code in guess:
+        if code in curves:
+            out[code] = curves[code]
+        elif curves:
+            near = min(curves, key=lambda c: (abs(c - code), c))
+            vs, cur = curves[near]
+            d = [i - line(guess[near], v) for v, i in zip(vs, cur)]
+            out[code] = (vs, [line(guess[code], v) + x for v, x in zip(vs, d)])
+    return out
+
+
+def searches(folder, p, shifts):
+    """The search at each offset shift (A at VINT), each trial decided on its code's measured
+    ramp. The codes to measure come first from a straight line through codes 0, 32 and 63 (the
+    guess); where a search then needs a code that was not measured, the rest of its path is
+    guessed again from the measured codes and measured in a further deck."""
+    v0, v1 = p["vrst_hold"], p["vth"]
+    guess = tomeli.linear_ramps(p["icode"], p["leak"], p["g"], p["vmid"], v0, v1)
+    curves = {}
+    for n in range(1, 8):
+        want = set()
+        view = guided({c: (vs, [i + p["leak"] for i in cur]) for c, (vs, cur) in
+                       curves.items()}, guess)
+        for sh in shifts:
+            s = tomeli.calibrate(shifted_ramp(view, 0.0, sh), p["c"], v0, v1)
+            want |= {c for c, _ in s.kept} | {s.code}
+        new = sorted(want - set(curves))
+        if not new:
+            break
+        curves.update(ramps(folder, p, new, "search" if n == 1 else f"search{n}"))
+    else:
+        raise BenchError("the searches did not close on the measured codes")
+    out = {sh: tomeli.calibrate(shifted_ramp(curves, p["leak"], sh), p["c"], v0, v1)
+           for sh in shifts}
+    for sh, s in out.items():
+        if s.code not in curves:
+            raise BenchError(f"code {s.code} of the search at {sh:g} A not measured")
+    return out, curves, n - 1
 
 
 def dynamics(folder, p, code, temps):
@@ -171,7 +281,6 @@ def dynamics(folder, p, code, temps):
     p["c_core"] = f["ccore_pf"] * 1e-12
     p["c_cal"] = p["c_fix"] + p["c_core"]
     n_t = len(temps)
-    short = records.table((folder / "short.dat").read_text(), 2, n_t)
     gm = records.table((folder / "gm.dat").read_text(), 2, N_LOAD * n_t)
     gout = records.table((folder / "gout.dat").read_text(), 2, 2 * n_t)
     noise = records.table((folder / "noise.dat").read_text(), 2)
@@ -183,7 +292,6 @@ def dynamics(folder, p, code, temps):
             "vin": [r[0] * tomeli.R_SHUNT for r in rows],
             "iout": [r[1] for r in rows],
             "g": (hi[1] - lo[1]) / (vhi - p["vlo"]),
-            "short": short[j][1],
         }
     for temp in temps:
         iout = at[temp]["iout"]
@@ -196,8 +304,8 @@ def dynamics(folder, p, code, temps):
     return at, noise
 
 
-def transient(folder, p, code, at_t, shifts):
-    """Deck D, the core's stand-in: the 1 mA transient, thresholds at the shifted temperatures."""
+def transient(folder, p, code, at_t):
+    """Deck D, the core at the calibrated code through kit inverters: the 1 mA transient."""
     i1m = interp_curve(at_t, 1e-3)
     v_start = p["vref"] + p["off_lo"] - 0.01
     ia = i1m + at_t["g"] * (v_start - p["vmid"])
@@ -212,20 +320,10 @@ def transient(folder, p, code, at_t, shifts):
     pre = control(vdd=vdd, vstart=f"{v_start:.6f}",
                   offhi=f"{p['off_hi']:.6f}", vrst0=f"{p['vrst']:.6f}",
                   tstop=f"{tstop:.4e}", tmax="20n")
-    post = []
-    vr = p["vref"]
-    for ts in shifts:
-        post.append(control(vdd=vdd, tr=f"{ts:g}", va=f"{vr - 0.08:.6f}",
-                            vb=f"{vr + 0.05:.6f}", vc=f"{vr - 0.11:.6f}", tname=f"{ts:g}"))
-        post.append(f".include {ROOT / 'benches/model/ramp.ctl'}")
-    c_core = p["c_core"]
-    params = (code_params(code) + f"\n.param igm={i1m:.6e} gout={at_t['g']:.6e} "
-              f"vmid={p['vmid']:.6f} cgm={c_core:.6e}")
     f = ngspice(folder, "transient",
-                deck("model transient", ["code.inc", "standin.inc"], "transient.ctl", params,
-                     pre, "\n".join(post)),
-                TRAN_FIGURES + tuple(f"{k}_at_{ts:g}" for ts in shifts
-                                     for k in ("vth_hi_off", "vref", "vrst")))
+                deck("model transient", ["core.inc", "code.inc"], "transient.ctl",
+                     code_params(code), pre),
+                TRAN_FIGURES)
     if abs(f["vref_check_v"] - p["vref"]) > SAME_DRAW_V:
         raise BenchError(f"VREF {f['vref_check_v']} V in the transient deck against "
                          f"{p['vref']} V in the levels deck: the decks drew different devices")
@@ -236,21 +334,40 @@ def interp_curve(a, load):
     return tomeli.interp(a["vin"], a["iout"], load * tomeli.R_SHUNT)
 
 
+def pick(per_temp):
+    """Worst figures over the shifted temperatures: per_temp maps each to (rel_error's worst,
+    the stretch's worst, the drift, the errors at every load); each pick is the largest in
+    magnitude, with its sign, and the loads' errors are those of rel_error's pick."""
+    if not per_temp:
+        raise BenchError("no shifted temperature")
+    row = max(per_temp.values(), key=lambda v: abs(v[0]))
+    return (row[0], max((v[1] for v in per_temp.values()), key=abs),
+            max((v[2] for v in per_temp.values()), key=abs), row[3])
+
+
+def band_margin(x, lo, hi):
+    """How far x sits inside [lo, hi] (negative outside)."""
+    return min(x - lo, hi - x)
+
+
 def run(folder, t):
     """The model at one corner and sample: its figures, the converter at T, and the search."""
     shifts = shifted_temps(t)
     temps = sorted([t] + shifts)
     spiceinit(folder)
 
-    p = levels(folder)
+    p = levels(folder, shifts)
     dac(folder, p)
-    v_start_cal = p["vrst_hold"]
-    search = tomeli.calibrate(p["icode"], p["leak"], p["c"], v_start_cal, p["vth"], p["g"],
-                              p["vmid"])
-    residual = tomeli.dac_current(p["icode"], search.code) + p["leak"]
+    ic = p["icode"]
+    lsb = (ic[0] - ic[63]) / 63
+    if not lsb > 0:
+        raise BenchError(f"DAC step {lsb:.3e} A from code 0 to 63: no trim")
+    offsets = (0.0, -lsb / 2, lsb / 2)
+    found, curves, n_decks = searches(folder, p, offsets)
+    search = found[0.0]
 
     at, noise = dynamics(folder, p, search.code, temps)
-    tr = transient(folder, p, search.code, at[t], shifts)
+    tr = transient(folder, p, search.code, at[t])
     noise_a = tomeli.window_noise([r[0] for r in noise], [r[1] ** 2 for r in noise])
 
     def converter(temp, vref, vrst, off_hi):
@@ -262,39 +379,55 @@ def run(folder, t):
             t_rw=tr["reset_ns"] * 1e-9, v_mid=p["vmid"], noise_a=noise_a)
 
     base = converter(t, p["vref_low"], p["vrst"], p["off_hi"])
-    fit = tomeli.fit_at(base)
-    worst_row = worst_str = drift = None
-    worst_loads = None
-    for ts in shifts:
-        conv = converter(ts, tr[f"vref_at_{ts:g}"], tr[f"vrst_at_{ts:g}"],
-                         tr[f"vth_hi_off_at_{ts:g}"] * 1e-3)
-        errs = tomeli.errors(fit, conv)
-        w = tomeli.worst(errs, tomeli.ROW_LOW)
-        w10 = tomeli.worst(errs, tomeli.STRETCH_LOW)
-        dr = conv.current(0.0) - base.current(0.0)
-        if worst_row is None or abs(w) > abs(worst_row):
-            worst_row, worst_loads = w, errs
-        if worst_str is None or abs(w10) > abs(worst_str):
-            worst_str = w10
-        if drift is None or abs(dr) > abs(drift):
-            drift = dr
+    t_dead = base.t_dead()
+    fits = {"cor": (tomeli.fit_at(base, t_dead), t_dead), "raw": (tomeli.fit_at(base, 0.0), 0.0)}
+    picks = {}
+    for kind, (fit, td) in fits.items():
+        per_temp = {}
+        for ts in shifts:
+            sh = p["shifted"][ts]
+            conv = converter(ts, sh["vref"], sh["vrst"], sh["vth_hi_off"] * 1e-3)
+            errs = tomeli.errors(fit, conv, td)
+            per_temp[ts] = (tomeli.worst(errs, tomeli.ROW_LOW),
+                            tomeli.worst(errs, tomeli.STRETCH_LOW),
+                            conv.current(0.0) - base.current(0.0), errs)
+        picks[kind] = pick(per_temp)
+    worst_row, worst_str, drift, worst_loads = picks["cor"]
+    raw_row, raw_str = picks["raw"][0], picks["raw"][1]
 
-    ic = p["icode"]
     gm0 = (base.current(25e-6) - base.current(0.0)) / (25e-6 * tomeli.R_SHUNT)
     reach = min(ic[0] - ic[32], ic[32] - ic[63]) / gm0
-    sup = tomeli.dac_current(ic, 63) - ic[63]
+    # the residual at each offset shift: its own search's code, its current at mid-ramp
+    res = {}
+    for sh, s in found.items():
+        vs, cur = curves[s.code]
+        res[sh] = (tomeli.interp(vs, cur, p["vmid"]) + p["leak"] + sh) * 1e9
+    residual_row = res[0.0]
+    worst_sh = min(res, key=lambda sh: band_margin(res[sh], 0.5, 4.0))
     out = {
         "code": search.code,
         "op_relaxed": len(list(folder.glob("*.first.log"))),
-        "cal_err": int(search.err),
-        "residual_na": (at[t]["short"] + p["leak"]) * 1e9,
-        "residual_sum_na": residual * 1e9,
+        "cal_err": int(any(s.err for s in found.values())),
+        "residual_na": residual_row,
+        "residual_halflsb_na": res[worst_sh],
+        "halflsb_shift": 0 if worst_sh == 0 else (1 if worst_sh > 0 else -1),
+        "halflsb_code": found[worst_sh].code,
+        "halflsb_vos_mv": (ic[32] + worst_sh) / gm0 * 1e3,
+        "residual_lo_na": res[-lsb / 2],
+        "residual_hi_na": res[lsb / 2],
+        "code_lo": found[-lsb / 2].code,
+        "code_hi": found[lsb / 2].code,
+        "search_decks": n_decks,
+        "search_codes": len(curves),
         "residual_meter_na": base.current(0.0) * 1e9,
-        "dac_sup_err_na": sup * 1e9,
-        "thr_na": tomeli.threshold_current(p["c"], v_start_cal, p["vth"]) * 1e9,
+        "lsb_na": lsb * 1e9,
+        "thr_na": tomeli.threshold_current(p["c"], p["vrst_hold"], p["vth"]) * 1e9,
         "err_pct": abs(worst_row) * 100,
         "err10_pct": abs(worst_str) * 100,
         "err_signed_pct": worst_row * 100,
+        "err_raw_pct": abs(raw_row) * 100,
+        "err10_raw_pct": abs(raw_str) * 100,
+        "t_dead_ns": t_dead * 1e9,
         "reach_mv": reach * 1e3,
         "drift_na": drift * 1e9,
         "noise_pct": 3 * noise_a / base.signal(50e-6) * 100,

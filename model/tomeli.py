@@ -35,18 +35,14 @@ def interp(xs, ys, x):
 # ---- the trim DAC and the search ---------------------------------------------------------
 
 def dac_current(icode, code):
-    """Zero-input current into VINT at a code, from code 0 and the single-bit codes.
-
-    icode maps 0, 1, 2, 4, 8, 16, 32 to the measured current (A); each bit subtracts its own
-    step from the code-0 current (superposition).
-    """
+    """Zero-input current into VINT at a code, straight between the currents measured at
+    codes 0, 32 and 63 (icode, A): the guess that chooses which codes to measure along the
+    ramp; the search decides on the measured ramps."""
     if not 0 <= code <= 63:
         raise ModelError(f"code {code} out of 0..63")
-    i = icode[0]
-    for k in range(6):
-        if code >> k & 1:
-            i -= icode[0] - icode[1 << k]
-    return i
+    if code <= 32:
+        return icode[32] + (icode[0] - icode[32]) * (32 - code) / 32
+    return icode[32] - (icode[32] - icode[63]) * (code - 32) / 31
 
 
 def ramp_time(c, v0, v1, i_mid, g, v_mid):
@@ -65,6 +61,38 @@ def ramp_time(c, v0, v1, i_mid, g, v_mid):
     return c / g * math.log(ib / ia)
 
 
+def curve_ramp_time(c, vs, cur, v0, v1):
+    """Time for VINT to ramp from v0 to v1 on C, t = integral of C dV / I(V), with the net
+    current measured at the levels vs (increasing) and linear between them.
+
+    Returns math.inf if the current is not positive somewhere along the ramp (VINT stalls
+    where it crosses zero and never reaches v1).
+    """
+    if v1 <= v0:
+        return 0.0
+    if len(vs) < 2 or len(vs) != len(cur) or any(b <= a for a, b in zip(vs, vs[1:])):
+        raise ModelError("ramp curve empty, uneven or not increasing")
+    pts = [v0] + [v for v in vs if v0 < v < v1] + [v1]
+    t = 0.0
+    for a, b in zip(pts, pts[1:]):
+        ia, ib = interp(vs, cur, a), interp(vs, cur, b)
+        if ia <= 0 or ib <= 0:
+            return math.inf
+        if abs(ib - ia) < 1e-9 * ia:
+            t += c * (b - a) / ia
+        else:
+            t += c * (b - a) * math.log(ib / ia) / (ib - ia)
+    return t
+
+
+class MissingCode(ModelError):
+    """The search needs a code whose ramp was not measured."""
+
+    def __init__(self, code):
+        super().__init__(f"no ramp measured at code {code}")
+        self.code = code
+
+
 @dataclass
 class Search:
     code: int            # code left after the step back
@@ -73,20 +101,35 @@ class Search:
     end: int             # code the search reached before the step back
 
 
-def calibrate(icode, leak, c, v_start, v_th, g, v_mid, window=T_WINDOW):
+def calibrate(ramp, c, v_start, v_th, window=T_WINDOW):
     """tomeli_cal's search: for bit 5 down to 0 set the bit, keep it if a pulse comes within
-    the window (VINT from v_start reaches v_th), then one code back; ERR at either end."""
+    the window (VINT from v_start reaches v_th on that code's own current), then one code
+    back; ERR at either end.
+
+    ramp(code) gives (vs, cur): the net current into VINT at that code measured at levels vs
+    from v_start to v_th (raises MissingCode where it has none).
+    """
     code, kept = 0, []
     for bit in range(5, -1, -1):
         trial = code | 1 << bit
-        i_mid = dac_current(icode, trial) + leak
-        pulse = ramp_time(c, v_start, v_th, i_mid, g, v_mid) <= window
+        vs, cur = ramp(trial)
+        pulse = curve_ramp_time(c, vs, cur, v_start, v_th) <= window
         kept.append((trial, pulse))
         if pulse:
             code = trial
     if code == 0 or code == 63:
         return Search(code, True, kept, code)
     return Search(code - 1, False, kept, code)
+
+
+def linear_ramps(icode, leak, g, v_mid, v0, v1):
+    """Ramps of every code from the single-bit currents at mid-ramp and one conductance: the
+    guess that chooses which codes to measure."""
+    out = {}
+    for code in range(64):
+        i = dac_current(icode, code) + leak
+        out[code] = ([v0, v1], [i + g * (v0 - v_mid), i + g * (v1 - v_mid)])
+    return out
 
 
 def threshold_current(c, v_start, v_th, window=T_WINDOW):
@@ -153,6 +196,11 @@ class Converter:
         except NoPulse:
             return 0.0
 
+    def t_dead(self):
+        """Dead time of one period at 1 mA: comparator delay and reset width (the fit's
+        correction)."""
+        return self.t_d_1m + self.t_rw
+
     def signal(self, load):
         """Output current due to the load alone (the curve less its zero-input point)."""
         return self.current(load) - self.current(0.0)
@@ -177,23 +225,40 @@ class Fit:
         return self.a * n + self.b
 
 
-def fit_at(conv, loads=FIT_LOADS, t_count=T_COUNT):
-    """The fit made just after calibration: counts over t_count at the two loads."""
+def dead_time_corrected(n, t_dead, t_count=T_COUNT):
+    """A count corrected for the dead time t_d lost in every period (delay and reset):
+    f_c = f / (1 - f t_d), with f = n / t_count. t_dead = 0 leaves the count as it is."""
+    if isinstance(t_dead, bool) or not isinstance(t_dead, (int, float)):
+        raise ModelError(f"dead time {t_dead!r} is no number")
+    if not math.isfinite(t_dead) or t_dead < 0:
+        raise ModelError(f"dead time {t_dead!r} s: not a finite time of zero or more")
+    f = n / t_count
+    if f * t_dead >= 1:
+        raise ModelError(f"rate {f:g} Hz against a dead time of {t_dead:g} s")
+    return f / (1 - f * t_dead) * t_count
+
+
+def fit_at(conv, t_dead, loads=FIT_LOADS, t_count=T_COUNT):
+    """The fit made just after calibration: counts over t_count at the two loads, each
+    corrected for the dead time t_dead (0 for the uncorrected fit)."""
     (l1, l2) = loads
-    return Fit.through(conv.freq(l1) * t_count, l1, conv.freq(l2) * t_count, l2)
+    n1 = dead_time_corrected(conv.freq(l1) * t_count, t_dead, t_count)
+    n2 = dead_time_corrected(conv.freq(l2) * t_count, t_dead, t_count)
+    return Fit.through(n1, l1, n2, l2)
 
 
-def load_error(fit, conv, load, t_count=T_COUNT):
+def load_error(fit, conv, load, t_dead, t_count=T_COUNT):
     """Relative error (fraction) at one load: systematic, plus 3 sigma of noise and one count
-    of quantisation taken against the systematic part's sign (the worse side)."""
-    n = conv.freq(load) * t_count
+    of quantisation taken against the systematic part's sign (the worse side). The count is
+    corrected for the dead time as the fit's counts were."""
+    n = dead_time_corrected(conv.freq(load) * t_count, t_dead, t_count)
     sys = (fit.load(n) - load) / load
     spread = 3 * conv.noise_a / abs(conv.signal(load)) + abs(fit.a) / load
     return sys + math.copysign(spread, sys if sys != 0 else 1.0)
 
 
-def errors(fit, conv, loads=LOADS, t_count=T_COUNT):
-    return {load: load_error(fit, conv, load, t_count) for load in loads}
+def errors(fit, conv, t_dead, loads=LOADS, t_count=T_COUNT):
+    return {load: load_error(fit, conv, load, t_dead, t_count) for load in loads}
 
 
 def worst(errs, low):

@@ -84,7 +84,7 @@ XON5a ON5 D2 VDD VDD sg13_lv_pmos w=3u l=7.5u
 XON5b Q2 D2 ON5 VDD sg13_lv_pmos w=3u l=7.5u
 XCP2  Q3 VCP Q2 VDD sg13_lv_pmos w=4u l=1u         $ as XCP1: equal VDS on both sides
 * ---- NMOS cascode mirror, sinks from OUT ----
-XCN1  Q3 VCN Q4 VSS sg13_lv_nmos w=24u l=4u        $ 2x XCN2, in triode: balance above mid-ramp at fast
+XCN1  Q3 VCN Q4 VSS sg13_lv_nmos w=17u l=4u        $ in triode: its width centres the drift at fast
 XNM1a Q4 Q3 NA1 VSS sg13_lv_nmos w=8u l=10u        $ 8u/40u: 320 um2 for offset
 XNM1b NA1 Q3 NA2 VSS sg13_lv_nmos w=8u l=10u       $ 2.8 uA per square, VGS about 0.3 V
 XNM1c NA2 Q3 NA3 VSS sg13_lv_nmos w=8u l=10u
@@ -96,9 +96,10 @@ XNM2d NB3 Q3 VSS VSS sg13_lv_nmos w=8u l=10u
 XCN2  OUT VCN Q5 VSS sg13_lv_nmos w=12u l=4u       $ weak inversion: low VGS leaves the mirror 0.22 V at fast
 * ---- cascode bias: replica stacks at 25 nA ----
 XBS1  VCP IGM VSS VSS sg13_lv_nmos w=0.5u l=8u     $ 25 nA sink
-XBP1  BQ BQ VDD VDD sg13_lv_pmos w=2u l=10u        $ mirror replica, 1/4 density
-XBP2  VCP VCP BQ VDD sg13_lv_pmos w=2u l=1u        $ cascode replica: mirror VSD about 0.3 V
-XBS2  VCN BQ VDD VDD sg13_lv_pmos w=2u l=10u       $ 25 nA source, copy of XBP1
+XBP1  BQ VCP VDD VDD sg13_lv_pmos w=0.15u l=10u    $ strong inversion, 0.15u/20u: VSG - VSG(XCP1)
+XBP2  VCP VCP BQ VDD sg13_lv_pmos w=0.15u l=10u    $ = mirror VSD, about vdss + 40 mV at every corner
+XBS3  BS VCP VDD VDD sg13_lv_pmos w=0.15u l=10u    $ 25 nA source, copy of XBP1-XBP2
+XBS2  VCN VCP BS VDD sg13_lv_pmos w=0.15u l=10u
 XBN2  VCN VCN BR VSS sg13_lv_nmos w=0.5u l=8u      $ cascode replica, 2x density
 XBN1  BR BR VSS VSS sg13_lv_nmos w=0.5u l=10u      $ mirror replica: VCN = two VGS
 .ends tomeli_gm

@@ -3,8 +3,8 @@ tomeli_comp block bench: reset loop on the 1 mA ramp, slow ramp for the static t
 * ahead of this deck). Prints delay_ns, reset_ns, period_us, vth_hi, vth_lo, hysteresis, iavg_ua,
 * hold_pulses, hold_rst_edges, start-up levels and the VREF kick.
 *
-* Instance 1 (reset loop): VINT = 2 pF charged by 200 nA (the 0.1 V/us ramp of a 1 mA load); NMOS reset
-*   switch W=4u L=0.13u to VRST = 0.35 V through 10 kohm; RST loaded by that switch gate + 30 fF.
+* Instance 1 (reset loop): VINT = 2.35 pF charged by 200 nA (the 85 mV/us ramp of a 1 mA load); NMOS
+*   reset switch W=4.7u L=0.13u to VRST = 0.35 V through 10 kohm; RST loaded by that switch gate + 30 fF.
 *   HOLD1 (through a kit inverter) is high from power-up to 3 us, then low/high four times with VIN
 *   low, and low after 7.2 us, when the loop runs free.
 * Instance 2 (static): VIN from a PWL through 10 kohm, parked at 0.25 V during power-up, then up
@@ -29,9 +29,9 @@ xpd1 pd1 pd1 vddb vddb sg13_lv_pmos w=1u l=4u
 xpo1 icm1 pd1 vdd1 vdd1 sg13_lv_pmos w=1u l=4u
 vsi1 icm1 icmp1 0
 rr1  vref0 vref1 1meg
-cint vint1 0 2p
+cint vint1 0 2.35p
 iint 0 vint1 pwl(0 0 2u 200n)
-xsw  vint1 rst1 vrs1 0 sg13_lv_nmos w=4u l=0.13u
+xsw  vint1 rst1 vrs1 0 sg13_lv_nmos w=4.7u l=0.13u
 rrs  vrs1 vrst 10k
 cr1  rst1 0 30f
 vh1  hsrc1 0 pwl(0 0 3u 0 3.001u 1.2 3.4u 1.2 3.401u 0 4u 0 4.001u 1.2 4.4u 1.2 4.401u 0 5u 0
@@ -50,7 +50,7 @@ vr2  vsrc2 0 pwl(0 0.25 10u 0.25 12u 0.60 37u 0.70 40u 0.70 70u 0.58 72u 0.25 75
 rv2  vsrc2 vin2 10k
 xh2  hold2 vddl vddl 0 sg13g2_inv_1
 xc2  vdd2 0 vin2 vref2 icmp2 hold2 rst2 pulse2 tomeli_comp
-xsw2 0 rst2 0 0 sg13_lv_nmos w=4u l=0.13u
+xsw2 0 rst2 0 0 sg13_lv_nmos w=4.7u l=0.13u
 cr2  rst2 0 30f
 xpl2 py2 pulse2 vddl 0 sg13g2_inv_1
 cp2  pulse2 0 50f

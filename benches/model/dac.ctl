@@ -1,131 +1,17 @@
 * Model DAC currents
 .control
 set numdgt = 10
-option noopiter
+* itl2 = 20, HOLD high: as search.ctl
+option noopiter itl2=20
 alter vsh dc = 0
-alter vhs dc = $vdd
+alter vhs dc = 0
 alter rhold = 1
 alter vhold dc = $vmid
-* code 0
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 0"
-  quit 1
-end
-echo "icode_0_na = $&x"
-* code 1
-alter vk0 dc = 1
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 1"
-  quit 1
-end
-echo "icode_1_na = $&x"
-* code 2
-alter vk0 dc = 0
-alter vk1 dc = 1
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 2"
-  quit 1
-end
-echo "icode_2_na = $&x"
-* code 4
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 1
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 4"
-  quit 1
-end
-echo "icode_4_na = $&x"
-* code 8
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 1
-alter vk4 dc = 0
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 8"
-  quit 1
-end
-echo "icode_8_na = $&x"
-* code 16
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 1
-alter vk5 dc = 0
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 16"
-  quit 1
-end
-echo "icode_16_na = $&x"
-* code 63
-alter vk0 dc = 1
-alter vk1 dc = 1
-alter vk2 dc = 1
-alter vk3 dc = 1
-alter vk4 dc = 1
-alter vk5 dc = 1
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 63"
-  quit 1
-end
-echo "icode_63_na = $&x"
-* code 32
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-alter vk5 dc = 1
-op
-let x = 1e30
-let x = i(vsn)*1e9
-if x > 1e29
-  echo "Error: model dac: no current at code 32"
-  quit 1
-end
-echo "icode_32_na = $&x"
+* 1. zero-input current at mid-ramp, SHORT high, at codes 0, 32 and 63: one sweep of the index
+dc vidx 0 $ilast 1
+wrdata codes.dat i(vsn)
+* 2. the core's output capacitance and conductance at code 32 (index $i32)
+alter vidx dc = $i32
 ac lin 1 1k 1k
 let x = abs(imag(i(vsn)))/(2*pi*1e3)*1e12
 echo "ccore_pf = $&x"

@@ -14,13 +14,6 @@ vsh   shs 0 dc 0
 xis   short shs vmac 0 sg13g2_inv_1
 vhs   hls 0 dc {vdd} pwl(0 0 0.1u 0 0.102u {vdd})
 xih   hold hls vmac 0 sg13g2_inv_1
-* DAC code: each deck drives k0..k5 (0 or 1)
-ed0   d0 0 k0 0 {vdd}
-ed1   d1 0 k1 0 {vdd}
-ed2   d2 0 k2 0 {vdd}
-ed3   d3 0 k3 0 {vdd}
-ed4   d4 0 k4 0 {vdd}
-ed5   d5 0 k5 0 {vdd}
 * the front end's blocks less the core, as in spice/tomeli_afe.sp
 xb    vmac 0 ibias igm ilvl icmp tomeli_bias
 vsn   outc vint 0
@@ -33,6 +26,20 @@ cwp   pulse 0 10f
 * the SoC's counter input
 xload pl pulse vmac 0 sg13g2_inv_1
 cload pulse 0 50f
+* DAC code through kit inverters: each deck drives k0..k5 (0 or 1), the inverter's input is
+* its complement
+bd0   nd0 0 v = {vdd}*(1 - v(k0))
+bd1   nd1 0 v = {vdd}*(1 - v(k1))
+bd2   nd2 0 v = {vdd}*(1 - v(k2))
+bd3   nd3 0 v = {vdd}*(1 - v(k3))
+bd4   nd4 0 v = {vdd}*(1 - v(k4))
+bd5   nd5 0 v = {vdd}*(1 - v(k5))
+xd0   d0 nd0 vdd 0 sg13g2_inv_1
+xd1   d1 nd1 vdd 0 sg13g2_inv_1
+xd2   d2 nd2 vdd 0 sg13g2_inv_1
+xd3   d3 nd3 vdd 0 sg13g2_inv_1
+xd4   d4 nd4 vdd 0 sg13g2_inv_1
+xd5   d5 nd5 vdd 0 sg13g2_inv_1
 * holding source on VINT: a resistor that the decks alter (1 ohm or 1e15 ohm), and a bench
 * switch closed until 0.3 us of a transient (it starts VINT at the level of vhold)
 vhold vh 0 dc 0.5 ac 1 pwl(0 0.5 1 0.5 2 0.5 3 0.5)
@@ -40,4 +47,4 @@ rhold vint vh 1
 vctl  ctl 0 dc 0 pwl(0 1 0.3u 1 0.302u 0)
 shold vint vh ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-* the core (core.inc) or its stand-in (standin.inc) follows: mismatch draws in netlist order
+* the core (core.inc) follows, or nothing (levels): mismatch draws in netlist order

@@ -3,7 +3,7 @@
 option temp = $tr
 alter rhold = 1
 alter @vhold[pwl] = [ 0 $va 6u $va 12.5u $vb 20.5u $vc ]
-tran 10n 20.5u 0 50n
+tran 10n 13u 0 50n
 meas tran m_vrst avg v(xi.vrst) from=5u to=6u
 meas tran m_vref avg v(vref) from=5u to=6u
 let vh = $vdd/2

@@ -9,7 +9,10 @@ op
 let x = v(vref)
 echo "vref_check_v = $&x"
 alter vhs dc = $vdd
-* 2. 1 mA: HOLD falls at 0.1 us, VINT released at 0.3 us from vstart, two pulses
+* 2. 1 mA on the core, SHORT low: HOLD falls at 0.1 us, VINT released at 0.3 us from vstart,
+*    two pulses
+alter vsh dc = $vdd
+alter iload dc = 1m
 alter @vhold[pwl] = [ 0 $vstart 1 $vstart 2 $vstart 3 $vstart ]
 tran 1n $tstop 0 $tmax
 let vh = $vdd/2

@@ -29,7 +29,7 @@ ib 0 b 0.1u
 vab b 0 0
 .control
 
-tran 1n 1250u 0 20n
+tran 1n 1250u 0 1u
 .endc
 .include ../../benches/meas/conv.ctl
 .end

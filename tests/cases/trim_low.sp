@@ -4,7 +4,7 @@ trim search, offset past the negative end: ERR at 0
 * expect thr_na 0.29789
 * expect cal_err 1
 * Every trial leaves (-8 - code) nA, under the threshold: all bits dropped, no step back.
-.param trim=1 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 ioff=-40n
+.param trim=1 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 gs=0 ioff=-40n
 .include trim_fixture.inc
 .include ../../benches/meas/trim.ctl
 .end

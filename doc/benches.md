@@ -4,21 +4,29 @@ What each bench of signoff/tomeli.toml and signoff/core.toml does and prints. Th
 benches/ (measurement code in benches/meas/, with known-answer tests in tests/cases/). Every
 whole-circuit bench (conv, comp, startup, hold) first runs the calibration's search on a trim
 fixture (benches/trim.inc, benches/meas/trim.ctl): the rule of doc/tomeli_cal.md on a twin core
-with SHORT high and its output held at mid-ramp; it prints code, ires_na (the residual it
-leaves), thr_na (the 2.01 ms window's threshold C*dV/(66/32768 s)) and cal_err, sets the code on
-the deck's own inverters, removes the fixture and reloads the deck before its transient. The
+with SHORT high, each trial decided on that code's own current along the ramp (a dc sweep of the
+core's output from the held level, the static VRST, to VTH+, taken as VREF for the fixture holds
+no comparator: the trial is kept when t = integral of C dV / I(V) is within the 2.01 ms window,
+and a code whose current crosses zero under VTH+ never fires); it prints code, ires_na (the
+residual it leaves at mid-ramp), thr_na (the window's threshold for a straight ramp,
+C*dV/(66/32768 s), for comparison) and cal_err, sets the code on the deck's own inverters,
+removes the fixture and reloads the deck before its transient. The
 measurement files in benches/meas/ say in their first lines what they expect and print.
 
 ## agree
 
 The model's pulse rate at 100 uA against the transistors (row model_agreement).
 
-    Command bench (python3 model/agree.py), once a corner: the model bench's four decks
+    Command bench (python3 model/agree.py), once a corner: the model bench's decks
     (doc/model.md), then one transient of the whole front end from the same fixture (bias,
-    integrator, comparator schematic; the core extracted) at 100 uA through the 50 ohm shunt
-    and the code the model's search left: VINT released near VTH- at 0.3 us, four pulses.
+    integrator, comparator schematic; the core extracted; kit inverters on the code) at 100 uA
+    through the 50 ohm shunt and the code the model's search left: VINT released near VTH- at
+    0.3 us, four pulses (benches/model/agree.ctl; the period from benches/model/period.ctl,
+    tests in tests/cases/agree_*.sp).
     Prints: f100u_model_hz, f100u_tran_hz (from the mean period of pulses 2 to 4), code,
             f100u_dev_pct  the model's frequency less the transient's, in % of the transient's
+            op_relaxed     decks of the run (the model's and its own) run again at reltol 1e-3
+                           after ngspice's transient fallback
     Writes agree_wave.dat (VINT, RST, PULSE, VREF) in its run folder for the datasheet.
 
 ## bias_mm
@@ -62,8 +70,9 @@ The whole front end converts a load current into pulses (transistors).
     From 50 uA up it measures 10 pulses, to 22 us plus 12 periods of 4 nC, largest step a 150th
     of the period (20 ns at 1 mA, 200 ns at 100 uA). Under 50 uA (row conv_10u) it measures 5
     pulses, to 22 us plus 6 of the longest periods that the search's threshold (C dV over the
-    window) and residual allow with Gm 25 % low (about 1.1 ms at 10 uA, tt), largest step 200 ns:
-    a 2 us step stopped ngspice with 'timestep too small' at the first reset.
+    window) and residual allow with Gm 25 % low (about 1.1 ms at 10 uA, tt), largest step 100 ns:
+    a 2 us step stopped ngspice with 'timestep too small' at the first reset, and 200 ns at a
+    later reset at slow.
     Prints: code, ires_na, thr_na, cal_err (the search, benches/meas/trim.ctl)
             q_nc       load current x mean pulse period: pulses 2 to 10 (8 periods after the
                        first), or 1 to 5 under 50 uA (4 periods, each ramp from the held level)
@@ -171,14 +180,21 @@ doc/tomeli_cal.md.
 
 The error model (rows residual, rel_error, rel_error_10u, residual_nominal); doc/model.md.
 
-    Command bench (python3 model/bench.py), at every corner and mismatch sample: four decks on
-    one fixture (levels; DAC single-bit currents; at the calibrated code the Gm curves,
-    output conductance and noise at T and T +- 10 C; a 1 mA transient on the core's stand-in),
-    then the calibration, the two-point fit at 50 uA and 1 mA, and the error at T +- 10 C.
-    Prints: code, cal_err, residual_na, err_pct, err10_pct, err_<load>u_pct, q_<load>u_nc,
-            reach_mv, drift_na, noise_pct (estimate from .noise), and the parameters it used
-            (gm_us, cint_pf, swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...),
-            op_relaxed (decks run again with reltol 1e-3 after ngspice's transient fallback)
+    Command bench (python3 model/bench.py), at every corner and mismatch sample: five decks on
+    one fixture (levels and thresholds at T and T +- 10 C, no core; codes 0, 32 and 63; the
+    search's ramps, each needed code's current from the held level to VTH+; at the calibrated
+    code the Gm curves, output conductance and noise at T and T +- 10 C; a 1 mA transient of the
+    extracted core with kit inverters on the code), then the search on the measured ramps at the
+    sample's offset and half an LSB either side, the two-point fit at 50 uA and 1 mA with and
+    without the dead-time correction, and the error at T +- 10 C.
+    Prints: code, cal_err, residual_na, residual_halflsb_na (the worst of the three searches
+            against the 0.5 to 4 nA band), halflsb_shift, halflsb_code, halflsb_vos_mv,
+            err_pct, err10_pct (dead-time corrected fit), err_raw_pct, err10_raw_pct
+            (uncorrected), t_dead_ns, err_<load>u_pct, q_<load>u_nc, reach_mv, drift_na,
+            noise_pct (estimate from .noise), the parameters it used (gm_us, cint_pf,
+            swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...), search_decks,
+            search_codes, period_1m_dev_pct (the model against the extracted core's transient)
+            and op_relaxed (decks run again with reltol 1e-3 after ngspice's transient fallback)
 
 ## startup
 

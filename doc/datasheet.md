@@ -32,10 +32,11 @@ passives bcs); "30 samples" means 30 fixed-seed mismatch samples at each corner.
     │                                                               DONE, ERR ──┼─►
     └───────────────────────────────────────────────────────────────────────────┘
 
-The transconductor turns Vin = R_shunt x I_load into a current that charges the 2 pF integrator
-from VRST; at VTH+ (about 300 mV higher) the comparator fires, the reset switch empties the
-capacitor in about 75 ns and one pulse leaves on PULSE. Charge per pulse:
-Q = C dV / (Gm R_shunt) = 2 pF x 0.3 V / (4 uS x 50 ohm) = 3 nC.
+The transconductor turns Vin = R_shunt x I_load into a current that charges the 2.35 pF
+integrator from VRST; at VTH+ (about 250 mV higher at typical) the comparator fires, the reset
+switch empties the capacitor in about 75 ns and one pulse leaves on PULSE, once calibration is
+done. Charge per pulse: Q = C dV / (Gm R_shunt) = 2.35 pF x 0.252 V / (4 uS x 50 ohm) = 3.0 nC
+(the core's output capacitance adds about 0.16 pF).
 
 ## Pins
 
@@ -121,9 +122,27 @@ case 1).
 ## Using the count
 
 Count PULSE over a window T (1 s in the figures above), once at a known load of about 50 uA and
-once at about 1 mA, just after calibration, and fit I = a N / T + b. The offset b carries the
-residual (about 2 nA, a few percent at 50 uA). Below 50 uA the estimated flicker noise of the
-transconductor and the residual's drift dominate the error (relative error figure above).
+once at about 1 mA, just after calibration. Each period loses a dead time t_d to the comparator's
+delay and the reset, so first correct each count's rate f = N / T for it,
+
+    f_c = f / (1 - f t_d)
+
+and fit I = a f_c + b through the two points; a reading is then I = a f_c + b with the same
+correction. The offset b carries the residual (about 2 nA, a few percent at 50 uA). t_d from the
+model bench's transient on the transistors (delay plus reset width at 1 mA, extracted core,
+`signoff run signoff/tomeli.toml`, t_dead_ns, 30 samples a corner; the nominal sample from the
+agree bench's run of the same deck without mismatch):
+
+| corner | t_d least | t_d nominal sample | t_d greatest |
+|---|---|---|---|
+| tt (1.2 V, 27 C) | 103.5 ns | 110.2 ns | 117.1 ns |
+| slow (ss, 1.08 V, 0 C) | 103.7 ns | 118.0 ns | 141.6 ns |
+| fast (ff, 1.32 V, 70 C) | 110.5 ns | 116.2 ns | 121.9 ns |
+
+Use 110 ns where the corner is not known; the fit's two points take most of an error in t_d
+(the relative error rows are computed with each sample's own t_d). Below 50 uA the estimated
+flicker noise of the transconductor and the residual's drift dominate the error (relative error
+figure above).
 
 ## Curves
 

@@ -264,6 +264,23 @@ residual 1.10 to 2.72 / 1.30 to 2.75 / 1.52 to 2.59 nA, err_pct 3.83 to 10.29 / 
 2.54 to 7.24 %, gout -5.30 to -3.92 / -1.93 to -1.67 / -4.15 to -2.07 nS and drift -0.71 to
 +0.24 / -0.50 to +0.32 / -0.30 to +0.49 nA at fast / tt / slow (doc/attempts/rel_error-6.md).
 
+Cascode bias and XCN1 now (doc/notes/ramp-top-slow.md, doc/attempts/gm-drift-1.md): VCP comes
+from one PMOS diode in strong inversion (XBP1-XBP2, 0.15u/20u at 25 nA; XBS3-XBS2 its copy for
+VCN's 25 nA), so that the K copies sit at vdss + about 40 mV at every corner: mirror VSD 0.188 /
+0.207 / 0.221 / 0.227 V at ss 0 C 1.08 V / tt / ff 70 C 1.08 V / fast (was 0.341 / 0.288 / 0.214
+/ 0.216 V). The Gm's incremental output conductance passes 5 nS at OUT 0.816 V at ss (VDD -
+0.264 V; was 0.703 V); from 0.55 to 0.74 V the Gm loses 0.31 nA there, linear (about 1.6 nS),
+against 0.6 to 1.3 nA of compression before. XCN1 17u/4u (was 24u/4u) centres the stage's drift
+at fast. Figures: scratch dc sweeps of the schematic core (inswitch, gm, dac; inputs shorted;
+plain ngspice, kit corner models), not the extracted core. The error model on the extracted
+core of this netlist (`signoff sim signoff/tomeli.toml model --corner fast --samples 30 -j 3`):
+residual 1.13 to 2.63 nA, rel_error 3.70 to 10.45 %, drift -0.27 to +0.77 nA, gout -6.68 to
+-4.08 nS, q 1.72 to 2.26 nC (100 uA) and 1.98 to 2.54 nC (1 mA), reach 8.93 to 9.94 mV. The
+VCN single-diode variant was tried and not kept (doc/notes/ramp-top-slow.md). Design review of
+this change: the model's and trim's search still take one chord at mid-ramp (F5's second half,
+outside these blocks); the +3 sigma headroom at slow, F3 at ff 70 C 1.08 V and the boost line are
+answered in tomeli_integ below.
+
 ## tomeli_dac
 
 Six-bit trim DAC for the integrator's zero-input residual. It sources a fixed 32 LSB into OUT
@@ -295,6 +312,27 @@ Sinks: 63 unit sinks (eight series W=0.75u L=10u, 60 um2, weak inversion), separ
 the upper device sees VGS = -0.5 V) and an NMOS cascode. Cascode levels: self-cascodes in weak
 inversion, about 5 UT from each rail at any VT (doc/notes/dac-hot-fast-lsb.md,
 doc/notes/dac-self-cascode.md). No self-biased loop: every current follows from IREF.
+
+Sizes and their reasons (the netlist carries only short labels; these are the derivations):
+
+| device | size | reason |
+|---|---|---|
+| unit sink | eight series W=0.75u L=10u on one gate, W/L 1/107, 60 um2 | 10 nA per square at 1.1 nA: weak inversion, where series gates act as one long device; 60 um2 for the 31 -> 32 carry (45 um2 gave a carry sigma of 0.163 LSB at 0 C and one sample in 30 past 0.5 LSB, doc/attempts/dac_dnl-3.md) |
+| MA | six series W=1.1u L=8u on IREF | copies of the reference diode's L = 8u, 10 % wider: 50 nA x 1.1 / 6 = 9.2 nA = 8 LSB of 1.15 nA, so that the LSB, low by the units' gate current and more so at ss, reaches 0.258 mV x Gm at every corner; only gates on IREF |
+| PA | W=1u L=10u, PMOS diode at 8 LSB | 83 nA per square: weak inversion (PMOS gm/ID = 10 needs about 1.5 uA per square); it sets the LSB's scale only, so its 10 um2 need not match anything |
+| PB | two series copies of PA | W/L halved: 4 LSB; cascoded (xcpb on VCP) so that its VSD, and the LSB, do not move with VDD |
+| NB | three units under a cascode on VCN, one unit as a diode on VBN | the three sit at the sinks' own VDS: a plain diode at VDS = VGS is under 3 UT at ff, 70 C, and its copies then rose 2 %/10 C (doc/notes/dac-diode-tempco.md); the diode unit carries the level shift's current |
+| level shift | twenty series W=0.15u L=4u, W/L 1/533 | about 1 LSB in deep weak inversion: VBN = NBT - VGS(shift), 0.13 V at ff, 70 C, so that NB's cascode keeps about 3 UT |
+| NC | four units on VBN under a cascode m=4 on VCN | the source is 8 x NC = 32 units as VBN sets them: the gate current of the units on VBN (tenths of a nA, from their long channels) and any MA or PB error move source and sinks alike, and code 32 stays at zero; costs 4.4 nA and 180 um2 |
+| P2 | W=2u L=10u, PMOS diode at 4 LSB | 21 nA per square, weak inversion |
+| source | eight copies of P2, 20 um2 each | about 1.5 % each (2.2 mV um / sqrt(20 um2) times gm/ID); the source never switches, so its mismatch is one fixed offset that the start-up search cancels: eight devices of 4 units rather than 32 separate units, to save area |
+| source cascode | 32 copies of W=0.15u L=2u | 1.04 nA each, the density of its replica xcpr |
+| VCN's level VM | self-cascode: bottom one unit (S1 = 1/107), top W=7.5u L=10u (S2 = 3/4) | VM must keep the sinks saturated (over 4 UT) at every corner yet leave the cascodes 0.15 V at OUT = 0.3 V; a level that tracks VT cannot do both (a unit's VGS spans 0.15 to 0.26 V over the corners). Both devices in L = 10u segments (same VT); the replica's current I2 also flows in the bottom device, so in weak inversion VM = UT ln(1 + (S2/S1)(1 + I2/I1)) = UT ln 162, about 5 UT |
+| PC, PD | four series W=0.5u L=10u each | 1/8 of PA's W/L: about 1.2 LSB each (narrow-width effect); bias only |
+| xcn | one sink cascode (W=0.15u L=4u) as a diode at about 1 LSB | so the real cascodes' sources, the sinks' drains, sit at VM |
+| VCP's level ZR | self-cascode: top W=2u L=10u (S2 = 1/5), bottom five series W=0.15u L=10u (S1 = 1/333); replica xcpr, one source cascode unit as a diode | VDD - about 5 UT, the same scheme as VM |
+| xne, xnf | six series W=0.15u L=10u on IREF, about 2 nA each | fed from IREF, not from VBN, so that no loop through PB's cascode exists (no zero-current state) |
+| T-switch | two NMOS W=0.15u L=0.13u on D, PMOS pull-up W=0.15u L=1u at the midpoint | off, the midpoint is pulled to VDD, so the upper device sees VGS = -0.5 V (a plain switch at VGS = 0 leaks about 1 pA); the sink gates stay on VBN |
 
 Budgets (architecture sections 3 and 5, R5, R12): LSB = Gm x 0.26 mV (1.04 nA at 4 uS); reach
 of 31 LSB at least 8 mV input-referred at every corner, so LSB >= 0.258 mV x Gm; DNL <= 0.5 LSB at
@@ -484,6 +522,24 @@ the switch is open (signoff/pending: vrst-dip).
 Area (estimate): 2 pF capacitor 1,330 um2, VREF decap 324 um2, rhigh 2.96 Mohm about 900 um2
 (twenty 45 um segments of 0.5 um at about 1 um pitch), MOS about 400 um2; with the rppd the
 resistor took about 3,900 um2.
+
+Swing and capacitor now (doc/notes/ramp-top-slow.md): rhigh 17 x 45 um (about 2.5 Mohm, dV x 0.85),
+C 2 x 28 um plates (2.35 pF, x 1.18), so Q = C dV / (Gm Rsh) stays; 95 boost units on XPB m=8
+(4.8 uA while RST is high at tt, about 50 nA a unit), reset switches 4.7u; the VREF mirror XP0 / XPR1 /
+XPS 2u/8u (VREF sigma 8.8 -> 4.0 mV at slow, comp_mm, 30 samples, with dV x 0.72). dV's
+temperature coefficient is rhigh's, unchanged. The plan's dV of about 0.30 V is now about 0.25 V
+at tt: the ramp's top at slow sets it. A variant with dV x 0.72 and 2.79 pF (VDD - VTH+ = 0.334 V
+at + 3 sigma at slow: comp_mm slow VTH+ 0.6867 to 0.7327 V, sigma 13.8 mV, nominal VREF 0.7056 V)
+put more of the fast ramp over the NMOS output's triode region (F3): model at fast, 30 samples,
+rel_error 14.7 % (against 12) and drift down to -0.95 nA, so it was not kept. With dV x 0.85 the
+headroom at slow is about 0.757 V nominal VTH+, about 0.28 V under VDD at + 3 sigma: short of the
+0.33 V asked; the Gm's output (5 nS point) holds to VDD - 0.264 V there. Not rerun on this netlist
+yet: comp_mm, comp, conv. Block bench on this netlist (`benches/block/run.sh integ`, `... integ ss
+1.08 0`, `... integ ff 1.32 70`, schematic): VRST 0.3717 / 0.4254 / 0.3001 V, dV 0.2521 / 0.3323 /
+0.1715 V, VINT at opening -0.29 / +0.91 / +0.50 mV (200 nA) and -1.30 / +0.05 / -0.57 mV (20 nA),
+boost 4.81 / 4.59 / 5.15 uA, average supply at a 3 us period 0.330 / 0.320 / 0.346 uA (against
+0.25 uA: level-current). The error-model runs quoted here and in tomeli_gm ran with 87 boost
+units (4.3 uA; opening +2.1 / +3.2 / +3.3 mV on the block bench), the last step before the 95.
 
 ## tomeli_comp
 

@@ -8,30 +8,33 @@ result is shared between runs or benches.
 
 ## The bench (model/bench.py, command bench `model`)
 
-Four ngspice decks share one fixture (benches/model/fixture.inc: the front end's bias, integrator
-and comparator wired as in tomeli_afe, an ammeter `vsn` at the core's output, a holding source on
-VINT). The core (core.inc) or a stand-in for its output (standin.inc) comes after the fixture.
-ngspice draws mismatch in netlist order, so the fixture's blocks draw the same devices in every
-deck of a sample; the bench checks this (VREF of the levels and transient decks must agree to
-10 uV, where one sample differs from another by about 10 mV) and fails otherwise.
+Five ngspice decks share one fixture (benches/model/fixture.inc: the front end's bias, integrator
+and comparator wired as in tomeli_afe, the DAC code through kit inverters, an ammeter `vsn` at
+the core's output, a holding source on VINT). The extracted core (core.inc) comes after the
+fixture, or in the levels deck only a kit NMOS diode on IGM (igmload.inc). ngspice draws mismatch
+in netlist order, so the fixture's blocks draw the same devices in every deck of a sample; the
+bench checks this (VREF of the levels and transient decks must agree to 10 uV, where one sample
+differs from another by about 10 mV) and fails otherwise.
 
 | deck | circuit | what it gives |
 |---|---|---|
-| levels.ctl | fixture, no core | VREF, static VRST (6 us after HOLD falls), leakage into VINT, the capacitance of the fixture on VINT (from the current of a 20 mV/us ramp), VTH+ and VTH- against VREF on that ramp |
-| dac.ctl | fixture and core | the zero-input current into VINT at mid-ramp with SHORT high at codes 0, 1, 2, 4, 8, 16, 32 and 63; the core's output conductance and capacitance (ac on its ammeter) |
-| dynamics.ctl | fixture and core at the calibrated code | the zero-input current with SHORT high, the Gm curve (0 to 55 mV in 1.25 mV steps) and the output conductance over the ramp at T and at the shifted temperatures; the core's output capacitance; the output current noise from .noise |
-| transient.ctl, ramp.ctl | fixture and the core's stand-in | at 1 mA: comparator delay from the ramp's VTH+ to RST, reset width, VINT at switch opening after a quiet reset and in steady conversion; VREF, static VRST and VTH+ at each shifted temperature |
+| levels.ctl, ramp.ctl | fixture, no core | VREF, static VRST (6 us after HOLD falls), the held level (HOLD high, VINT free), leakage into VINT, the capacitance of the fixture on VINT (from the current of a 20 mV/us ramp), VTH+ and VTH- against VREF on that ramp; VREF, static VRST and VTH+ at each shifted temperature |
+| dac.ctl | fixture and core, code from a swept index (codes.inc) | the zero-input current into VINT at mid-ramp with SHORT high at codes 0, 32 and 63 (one dc sweep of the code); the core's output conductance and capacitance at code 32 (ac on its ammeter) |
+| search.ctl | fixture and core, code from a swept index | the zero-input current with SHORT high at each code the searches need, VINT swept from the held level to VTH+ in steps of a twelfth of that span, one of them at mid-ramp (a nested dc sweep: VINT inner, code outer) |
+| dynamics.ctl | fixture and core at the calibrated code | the Gm curve (0 to 55 mV in 1.25 mV steps) and the output conductance over the ramp at T and at the shifted temperatures; the core's output capacitance; the output current noise from .noise |
+| transient.ctl | fixture and the extracted core at the calibrated code, kit inverters on D0..D5 | at 1 mA: comparator delay from the ramp's VTH+ to RST, reset width, VINT at switch opening after a quiet reset and in steady conversion, the period |
 
 Each deck is written by model/bench.py: the corner's header and cells from signoff, the kit's
-standard cells, `.param` lines (the code b0..b5; the stand-in's igm, gout, vmid, cgm), the
-fixture, the parts, a `.control` block that sets the run's shell variables (vdd, levels, the
-temperature list, the transient's start level and length), then the control file. The files
-are plain ngspice: each step is labelled in it.
+standard cells, `.param` lines (the code b0..b5) or the index's code list (a `pwl` of the index
+in a B-source), the fixture, the parts, a `.control` block that sets the run's shell variables
+(vdd, levels, the temperature list, the sweep's levels, the transient's start level and length),
+then the control file. The files are plain ngspice: each step is labelled in it.
 
-The stand-in is the core's measured output at 1 mA as a current with its output conductance and
-capacitance (I = I(1 mA) + g (VINT - Vmid), C = the core's), and a kit diode on IGM. A transient
-of the extracted core costs about 16 ms a time step, the stand-in 2 ms; the agree bench
-checks the result on the whole front end.
+The dc decks run with HOLD high: the comparator's latch is cleared, so no dc point falls inside
+its hysteresis (the core does not see HOLD; its currents agree with HOLD low within 1.3 pA at
+tt), and with itl2 = 20, which sends a code's step to gmin stepping sooner (40 % less time than
+ngspice's 50, within 1 pA). A code step in a dc sweep costs about as much as an operating point
+from nothing (about 1.5 s on the extracted core), a step of VINT a tenth of that.
 
 The comparator's latch and timer have a metastable dc solution with HOLD low (found in sample 1
 at tt: q at 0.84 V, RST at 0.88 V, 1.6 uA through the reset switch), so every reading that needs
@@ -41,8 +44,8 @@ only the core's own ammeter. See doc/notes/model-latch-dc.md.
 When every homotopy of an operating point fails, ngspice keeps the state of a short
 pseudo-transient ("Transient op"), which is no dc solution. A log that holds that note is no
 record (model/records.py); the bench runs that deck once more with reltol 1e-3 for all of its
-analyses and counts such decks in the figure op_relaxed. A second fallback fails the run. See
-doc/notes/model-transient-op.md.
+analyses and counts such decks in the figure op_relaxed (the agree bench counts its own deck as
+well). A second fallback fails the run. See doc/notes/model-transient-op.md.
 
 ## Equations (model/tomeli.py)
 
@@ -72,31 +75,51 @@ One conversion, and the pulse rate:
 Charge per pulse Q = I_L / f; at a load much larger than the residual, Q -> C dV / (Gm R).
 
 Calibration, as tomeli_cal does it (doc/tomeli_cal.md): for bit 5 down to 0, set the bit and keep
-it if VINT, starting at the held level, reaches VTH+ within 66 / 32768 s (at least one pulse):
+it if VINT, starting at the held level, reaches VTH+ within 66 / 32768 s (at least one pulse), on
+that trial code's own measured current:
 
-    keep bit  <=>  t_ramp(VRST -> VTH+, I_res(code)) <= 2.014 ms
+    keep bit  <=>  t = integral from V_hold to VTH+ of C dV / I_code(V)  <=  2.014 ms
 
-with I_res(code) = I(0) - sum over set bits of (I(0) - I(bit)) + leakage (superposition of the
-single-bit currents). Then one code back; ERR if the search ends at 0 or 63. The row's residual
-is the current measured at that code (SHORT high, mid-ramp, with leakage); the superposition's
-value is printed beside it (residual_sum_na).
+with I_code(V) the zero-input current measured at the code along the ramp (search.ctl), linear
+between its levels, plus leakage. A code whose current is not positive somewhere under VTH+
+never fires (VINT stalls where it crosses zero). Then one code back; ERR if the search ends at 0
+or 63. The codes to measure are chosen first from a straight line through codes 0, 32 and 63 at
+mid-ramp and one conductance (the guess's trial codes and end codes for the three searches below);
+a code that a search then needs and that was not measured is measured in a further deck
+(search_decks counts the decks). The row's residual is the measured current at the search's code
+at mid-ramp, with leakage.
 
-Two-point fit just after calibration, at temperature T: counts N = f x 1 s at 50 uA and 1 mA, and
+Each sample is also searched with its offset moved half an LSB either way: a constant current
+of +-LSB/2 (LSB = (I(0) - I(63)) / 63) added to every code's ramp, as an input offset of
++-LSB / (2 Gm) gives. residual_halflsb_na is the residual of the three searches that sits nearest
+to (or furthest outside) the 0.5 to 4 nA band; halflsb_shift its shift (-1, 0, +1), halflsb_code
+its code, and halflsb_vos_mv its position as an input offset: (I(32) + shift) / Gm, the sample's
+current at code 32 and mid-ramp over its Gm. A recorded calibration (make calrecord) plants vos
+on the nominal sample, whose own halflsb_vos_mv at shift 0 (the nominal run) is to be taken off.
 
-    I_est = a N + b   through (N_50u, 50 uA) and (N_1m, 1 mA).
+Two-point fit just after calibration, at temperature T: counts N = f x 1 s at 50 uA and 1 mA,
+each corrected for the dead time t_d that every period loses to the comparator's delay and the
+reset (the fit code's correction, design review F11):
+
+    N_c = N / (1 - (N / 1 s) t_d),    t_d = t_delay(1 mA) + t_reset  (this corner and sample)
+    I_est = a N_c + b   through (N_c,50u, 50 uA) and (N_c,1m, 1 mA).
 
 Error at T' = T +- 10 C (stepped inward at the range's ends: 0 -> 10 C, 70 -> 60 C, both ways at
-27 C), at each load from 10 uA to 1 mA:
+27 C), at each load from 10 uA to 1 mA, the count corrected in the same way:
 
-    e(I_L) = (I_est(f_T'(I_L) x 1 s) - I_L) / I_L  +-  (3 sigma_noise / (Gm Vin) + a / I_L)
+    e(I_L) = (I_est(N_c(f_T'(I_L) x 1 s)) - I_L) / I_L  +-  (3 sigma_noise / (Gm Vin) + a / I_L)
 
 the spread taken on the systematic part's side: three sigma of the 1 s average of the output
 current noise, and one count. f_T' takes the Gm curve, output conductance, VREF, static VRST and
 VTH+ at T'; the opening level's offset above VRST, the delay and the reset width are held at their
-values at T (not simulated at T').
+values at T (not simulated at T'). The delay grows at low load (slope^-1/2), so t_d at 1 mA
+corrects the low loads only in part. The uncorrected fit (t_d = 0) is evaluated beside it.
 
 err_pct is the largest |e| from 50 uA to 1 mA over the shifted temperatures (row rel_error),
-err10_pct from 10 uA (stretch row rel_error_10u).
+err10_pct from 10 uA (stretch row rel_error_10u), both of the corrected fit; err_raw_pct and
+err10_raw_pct are the same of the uncorrected fit. drift_na is the zero-input current's change
+over 10 C of the largest magnitude, with its sign (bench.pick: each figure's worst over the
+shifted temperatures on its own).
 
 ## Noise: an estimate
 
@@ -114,20 +137,31 @@ the levels (which act only at reset) is not included. Every figure that carries 
 
 ## Figures printed
 
-code, cal_err, residual_na (row residual), residual_sum_na, residual_meter_na (zero-input current
-in metering mode), dac_sup_err_na (code 63 measured against the sum of its bits), thr_na,
-err_pct (row rel_error), err10_pct (stretch), err_signed_pct, err_<load>u_pct, q_<load>u_nc,
-reach_mv (the DAC's span from code 32 to either end, in input offset), drift_na (zero-input
-current's change over 10 C at the calibrated code, metering mode), noise_pct (3 sigma at 50 uA,
-estimate), noise_sigma_pa, gm_us, cint_pf, ccore_pf, swing_mv, gout_ns, leak_pa, delay_ns,
-reset_ns, vopen_mv, f100u_hz, q100u_nc, q1m_nc, period_1m_dev_pct (the model's period at 1 mA
-against the stand-in transient's own: a check of the equations on the same parameters).
+code, cal_err (1 when any of the three searches ended at 0 or 63), residual_na (row residual),
+residual_halflsb_na, halflsb_shift, halflsb_code, halflsb_vos_mv, residual_lo_na and code_lo,
+residual_hi_na and code_hi (the searches at -LSB/2 and +LSB/2), search_decks, search_codes,
+residual_meter_na (zero-input current in metering mode), lsb_na, thr_na (the window's threshold
+for a straight ramp, for comparison), err_pct (row rel_error), err10_pct (stretch),
+err_signed_pct, err_raw_pct, err10_raw_pct, t_dead_ns, err_<load>u_pct, q_<load>u_nc, reach_mv
+(the DAC's span from code 32 to either end, in input offset), drift_na (zero-input current's
+change over 10 C at the calibrated code, metering mode), noise_pct (3 sigma at 50 uA, estimate),
+noise_sigma_pa, gm_us, cint_pf, ccore_pf, swing_mv, gout_ns, leak_pa, delay_ns, reset_ns,
+vopen_mv, f100u_hz, q100u_nc, q1m_nc, period_1m_dev_pct (the model's period at 1 mA against the
+transient of the extracted core's own: the model's equations against transistors), op_relaxed.
 
 ## Tests
 
-tests/model/test_model.py (make test): the search on an ideal DAC with offsets of both signs
-(known codes and residuals), the threshold at +-0.25 nA, ERR at both ends; ramp times with and
-without output conductance; the period; a known line, a linear converter with no error, an
-offset change read with the right sign, the worst error picked in both orders; white noise of a
-1 s and a 4 s window; the temperatures stepped inward; and missing, garbled, non-finite and
-doubled figures and tables, which must fail.
+tests/model/test_model.py (make test): the search on measured-style ramps of an ideal DAC with
+offsets of both signs (known codes), the threshold at +-0.25 nA, ERR at both ends, a code whose
+current crosses zero under VTH+ (never fires), a code over the straight-ramp threshold at
+mid-ramp that takes longer than the window, a missing code (raises MissingCode); the guess
+through codes 0, 32 and 63; ramp times on a measured curve against the closed form, with a zero
+crossing, and on short, uneven or decreasing curves (fail); the period; a known line, a linear
+converter with no error, an offset change read with the right sign, the worst error picked in
+both orders; the dead-time correction (a rate curve with a known 120 ns dead time fitted exactly,
+the uncorrected fit off at 10 uA, a negative, missing, garbled, infinite or too large dead time
+fails); bench.pick's worst-of-temperatures and drift picks on unequal values in both orders, each
+figure apart; the residual band's margin; white noise of a 1 s and a 4 s window; the
+temperatures stepped inward; and missing, garbled, non-finite and doubled figures and tables,
+which must fail. tests/cases/agree_*.sp test benches/model/period.ctl (agree's period) on known
+pulse trains, and that fewer than four pulses fail.
