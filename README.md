@@ -13,8 +13,8 @@ the calibration logic tomeli_cal is synthesisable SystemVerilog with a self-chec
 reset test and the kit's stock OpenROAD flow; a Python error model (doc/model.md) takes its
 parameters from transistor runs at each corner and mismatch sample and judges the residual and
 relative-error rows; doc/datasheet.md is the user's guide. Every row of the specification is
-met except two bias-copy rows (missed after three recorded attempts) and two stretch rows; the
-plan's own targets not yet met are in signoff/pending.
+met but its two stretch rows; of the project's own rows, two bias-copy rows are missed after three
+recorded attempts; the plan's own targets not yet met are in signoff/pending.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ plan's own targets not yet met are in signoff/pending.
     │ tomeli_dac: 32-unit source, 0..63 unit sinks (D0..D5), LSB from IGM│──► VINT
     └───────────────▲───────────────────────────────────────────────────┘
                     │ IGM 50 nA                                  VINT │
-    IBIAS 100 nA ─► tomeli_bias ─ ILVL 50 nA ─► tomeli_integ: 2 pF cap_cmim, reset switch,
+    IBIAS 100 nA ─► tomeli_bias ─ ILVL 50 nA ─► tomeli_integ: 2.35 pF cap_cmim, reset switch,
                     │                             VRST level boosted while RST, VREF branch
                     └ ICMP 50 nA ─► tomeli_comp ◄─ VINT, VREF
                                     hysteresis, minimum reset width, RST = fired OR HOLD ─► integ
@@ -41,55 +41,61 @@ the macro's pin only once DONE.
 
 ## Results
 
-From one run of `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` (what CI
-runs), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff,
-1.32 V, 70 C, res and cap bcs). View: the transconductor core (switches, Gm, DAC) is its
-**extracted layout** (C only) in every bench; the bias tree, integrator and comparator are
-**schematic** with estimated wire loads; **model** rows are the error model (doc/model.md) on
-parameters that the same run simulates on those transistors; the logic rows are **RTL** and the
-**routed** gates. Mismatch rows: 30 fixed-seed samples at each corner.
+From `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` (what CI runs) on the
+netlists of commit 6a35774, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap
+wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs); the conv_10u figures from `signoff sim
+signoff/tomeli.toml conv --corner C --at iload=1e-5` at each corner with the same netlists and
+conv's 100 ns step ceiling. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
+row's runs hold them: **X** = the transconductor core (switches, Gm, DAC) from its extracted
+layout (C only) with the bias tree, integrator, comparator and kit inverters from their
+schematics; **S** = schematic only; **M** = the error model (doc/model.md) on parameters that the
+same run simulates on X; **R** = RTL; **F** = the routed gates of the stock flow. signoff's own
+table labels every row "schematic", after its least-extracted cell.
 
-| row (limit) | bench | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| gm_linearity: Gm at 50 mV against 0 (+-10%) | gm | -0.90% | -1.20% | -0.45% | met, extracted |
-| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.94 nC at 100 uA, 3.29 nC at 1 mA | | | met |
-| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.94 / 3.29 nC | 4.07 / 4.56 nC | 1.97 / 2.27 nC | met |
-| comp_delay (200 ns) | comp | 49 ns | 56 ns | 47 ns | met (schematic comparator) |
-| isupply at 1 mA, typical (3.5 uA) | conv | 2.33 uA | | | met |
-| isupply_stretch (2.0 uA, stretch) | conv | 2.33 uA | | | missed (stretch; one recorded attempt) |
-| startup: first pulse after HOLD falls (150 us) | startup | 35.7 us | 47.6 us | 26.1 us | met |
-| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.30 to 2.75 nA | 1.52 to 2.59 nA | 1.10 to 2.72 nA | met |
-| rel_error: 50 uA to 1 mA after the fit, held 10 C (12 %, 30 samples) | model | at most 7.3 % | at most 7.2 % | at most 10.3 % | met |
-| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 27 to 56 % | 13 to 41 % | 22 to 79 % | missed (stretch; noise estimate and drift) |
-| model_agreement: model against transistors at 100 uA (+-5 %) | agree | -2.23 % | -0.57 % | -3.09 % | met |
-| logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | met, RTL |
-| flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.45 / 0.15 ns (slow / fast) | | | met, routed |
-| core drawn: DRC, LVS | core.toml | | | | clean |
-| core area goal (10,000 um2) | core.toml | 14,057 um2 | | | missed (pending) |
-| core_ioff, core_reach (30 samples) | core_mm | -17.5 / +13.6 nA | -18.0 / +13.2 nA | -15.7 / +13.5 nA | met (3 sigma; margin 18.5 LSB or more), schematic |
-| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples) | dac_mm | | | carry -0.33..+0.37 LSB, LSB 0.96..1.18 nA, monotonic | met, schematic |
-| comp_release, comp_hyst (30 samples) | comp_mm | | | VTH- - VRST >= 148 mV, hysteresis 26..42 mV | met, schematic |
-| bias_copies_ilvl / igm / icmp (2% at 3 sigma) | bias_mm | | | 1.6% / 2.7% / 2.9% | ILVL met; IGM, ICMP missed after three attempts |
-| pulse_quiet_in_hold / pulse_after_hold | hold | 0 / 3 | 0 / 2 | 0 / 4 | met |
-| calibrated code / residual, the benches' own search | conv and all | 30 / 1.73 nA | 29 / 2.09 nA | 31 / 1.99 nA | |
-| planted faults (triode gates; DAC bit 0 in the layout; DAC reference stack; logic counter) | faults | | | | all four caught |
+| row (limit) | bench | tt | slow | fast | view | status |
+|---|---|---|---|---|---|---|
+| gm_linearity: Gm at 50 mV against 0 (+-10 %) | gm | -0.96 % | -1.24 % | -0.48 % | X | met |
+| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.88 nC at 100 uA, 3.29 nC at 1 mA | | | X | met |
+| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.88 / 3.29 nC | 3.97 / 4.61 nC | 1.98 / 2.24 nC | X | met |
+| conv_10u: charge per pulse at 10 uA (0.4 to 5 nC, own row) | conv | 1.52 nC, 6.56 kHz | 1.97 nC, 5.09 kHz | 1.17 nC, 8.54 kHz | X | met |
+| comp_delay (200 ns) | comp | 51.0 ns | 58.1 ns | 48.3 ns | X | met |
+| isupply at 1 mA, typical (3.5 uA) | conv | 2.35 uA | | | X | met |
+| isupply_stretch (2.0 uA, stretch) | conv | 2.35 uA | | | X | missed (stretch; one recorded attempt) |
+| startup: first pulse after HOLD falls (150 us) | startup | 35.0 us | 46.3 us | 26.4 us | X | met |
+| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.49 to 2.71 nA | 1.51 to 2.74 nA | 1.40 to 2.66 nA | M | met |
+| residual_halflsb: the worst of three searches, offset +-half an LSB (0.5 to 4 nA, own row) | model | 1.45 to 2.78 nA | 1.51 to 2.77 nA | 1.40 to 2.61 nA | M | met |
+| rel_error: 50 uA to 1 mA after the dead-time-corrected fit, held 10 C (12 %, 30 samples) | model | at most 6.96 % (7.09 uncorrected) | at most 7.16 % (7.26) | at most 10.46 % (10.84) | M | met |
+| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 15.5 to 37.4 % | 13.1 to 34.7 % | 13.3 to 52.6 % | M | missed (stretch; noise estimate and drift) |
+| model_agreement: model against transistors at 100 uA (+-5 %) | agree | -2.70 % | -2.49 % | -1.79 % | M against X | met |
+| logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | R | met |
+| flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.43 / 0.15 ns (slow / fast) | | | F | met |
+| core drawn: DRC, LVS | core.toml | | | | layout | clean |
+| core area goal (10,000 um2) | core.toml | 14,093 um2 | | | layout | missed (pending) |
+| core_ioff, core_reach (30 samples, own rows) | core_mm | -11.0..+6.7 nA | -11.5..+6.4 nA | -10.4..+5.8 nA | X | met (3 sigma within 25 nA; margin 19.9 LSB or more) |
+| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples, own rows) | dac_mm | carry -0.30..+0.25 LSB, LSB 1.00..1.17 nA | -0.33..+0.28 LSB, 0.97..1.15 nA | -0.14..+0.37 LSB, 1.02..1.18 nA | S (tomeli_dac's schematic, benches/dac_mm.sp says why) | met, monotonic |
+| comp_release, comp_hyst (30 samples, own rows) | comp_mm | VTH- - VRST 198..245 mV, hysteresis 27..40 mV | 278..327, 26..39 mV | 115..161, 30..42 mV | S | met |
+| bias_copies_ilvl / igm / icmp (2 % at 3 sigma, own rows) | bias_mm | | | 1.6 % / 2.7 % / 2.9 % (worst corner) | S | ILVL met; IGM, ICMP missed after three attempts |
+| pulse_quiet_in_hold / pulse_after_hold (own rows) | hold | 0 / 3 | 0 / 2 | 0 / 4 | X | met |
+| calibrated code / residual, the benches' own search | conv and all | 29 / 2.15 nA | 28 / 2.54 nA | 30 / 1.46 nA | X | |
+| planted faults (triode gates; DAC bit 0 in the layout; DAC reference stack; logic counter) | faults | | | | X, layout, R | all four caught |
 
-Other figures of the same run: the model's transconductance 3.53 to 4.23 uS over the 90 samples,
-its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.4 to 2.8 %, the offset the
-calibration reaches 7.8 mV or more; conv at 100 uA / 1 mA: pulse frequency 34.0 / 304 kHz at tt,
-reset width 71 to 82 ns, VINT at switch opening less the static VRST 0.32 / 1.45 mV at tt, 7.4 /
-8.9 mV at slow, -0.16 / 1.06 mV at fast. One power-up calibration is recorded on transistors at
-slow with offsets of both signs (doc/calibration_record.md: codes 47 and 9, DONE at 13.93 ms,
-residual 3.03 and 3.32 nA; at -5 mV one code below the static search, signoff/pending
-ramp-top-slow). The datasheet is
-doc/datasheet.md; the crossings of the ranges are in doc/crossings.md; the review findings and
-what covers them in doc/design_review.rst; design failures in doc/notes/; attempts at missed
-rows in doc/attempts/; each block's figures in doc/design.md. The drawn core:
+Other figures of the same run: the model's transconductance 3.54 to 4.21 uS over the 90 samples,
+its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.45 to 2.77 %, the reach 7.86
+mV or more (one slow sample under the plan's 8 mV, signoff/pending dac-reach-slow), drift over 10
+C -0.42 to +0.82 nA (signoff/pending gm-drift), dead time 103.5 to 141.6 ns; conv at 100 uA / 1
+mA: pulse frequency 34.7 / 304 kHz at tt, reset width 71 to 82 ns, VINT at switch opening less
+the static VRST -0.59 / +0.02 mV at tt, +3.87 / +2.76 mV at slow, -0.31 / +0.34 mV at fast. The
+PULSE pin is gated by DONE: no edge before DONE in any logic bench case. The recorded power-up
+calibrations at slow are in doc/calibration_record.md. The datasheet is doc/datasheet.md; the
+crossings of the ranges are in doc/crossings.md; the review findings and what covers them in
+doc/design_review.rst; design failures in doc/notes/; attempts at missed rows in doc/attempts/;
+each block's figures in doc/design.md. CI's budget is not met (signoff/pending ci-budget). The
+drawn core:
 
 ![tomeli_core layout](doc/tomeli_core.png)
 
-doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout`; 75.7 x 185.7 um, the
-DAC array below, the Gm and switches above.
+doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout` of commit 6a35774;
+75.7 x 186.2 um, the DAC array below, the Gm and switches above.
 
 ## Set-up
 

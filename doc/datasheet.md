@@ -24,11 +24,11 @@ passives bcs); "30 samples" means 30 fixed-seed mismatch samples at each corner.
     │                        trim DAC: 32-unit source, 0..63 unit sinks (D)     │
     │        │ net current into VINT                                            │
     │        ▼                                                                  │
-    │  tomeli_integ: 2 pF, reset switch to VRST ◄── RST ── tomeli_comp: VTH+/-, │
-    │                                                      reset timer ─► PULSE  │
+    │  tomeli_integ: 2.35 pF, reset switch, VRST ◄── RST ── tomeli_comp: VTH+/-,│
+    │                                                      reset timer ─► PULSE │
     │  tomeli_bias: IBIAS ─► 50 nA copies to Gm, levels, comparator             │◄── IBIAS
     │  tomeli_cal (logic): CLK, RST_N, PULSE ─► SHORT, HOLD, D[5:0], DONE, ERR  │◄── CLK, RST_N
-    │                      PULSE AND DONE ─► PULSE_OUT ───────────────────────────┼─► PULSE
+    │                      PULSE AND DONE ─► PULSE_OUT ─────────────────────────┼─► PULSE
     │                                                               DONE, ERR ──┼─►
     └───────────────────────────────────────────────────────────────────────────┘
 
@@ -70,43 +70,50 @@ Inside the macro: SHORT, HOLD and D[5:0] run from tomeli_cal to the front end.
 
 Runs: **S** = `signoff run signoff/tomeli.toml` (the run that CI makes; per-bench folders in
 build/signoff/tomeli/spec/); **C** = `signoff run signoff/core.toml`; **L** = `benches/logic/run.sh`;
-**F** = `flow/run.sh`. Where a row lists three values they are tt / slow / fast.
+**F** = `flow/run.sh`; all on the netlists of commit 6a35774. X: the core extracted, the rest of
+the front end schematic. Where a row lists three values they are tt / slow / fast.
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|---|
-| charge per pulse | 100 uA, calibrated code | 1.97 (fast) | 2.94 | 4.07 (slow) | nC | S conv, transistors |
-| charge per pulse | 1 mA, calibrated code | 2.27 (fast) | 3.29 | 4.56 (slow) | nC | S conv, transistors |
-| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 1.78 / 2.00 | | 4.40 / 4.96 | nC | S model |
-| pulse rate | 100 uA / 1 mA | | 34.0 / 304 | | kHz | S conv, transistors |
-| relative error after the two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 7.3 / 7.2 / 10.3 | 12 (row) | % | S model (noise estimated) |
-| relative error, 10 uA to 1 mA | 30 samples, all corners | 13.5 | | **78.7** | % | S model (stretch row 25 %, missed) |
-| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.10 (fast) | | 2.75 / 2.59 / 2.72 | nA | S model (row 0.5 to 4) |
-| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.71 (fast) | | 0.49 (slow) | nA | S model |
-| input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.44 | 2.55 | 2.79 | % | S model, estimate from .noise |
-| transconductance | small signal, calibrated code | 3.53 | 3.98 | 4.23 | uS | S model, 90 samples |
-| Gm at 50 mV against small signal | | -1.20 | -0.90 | -0.45 | % | S gm, extracted (row +-10 %) |
-| supply current | tt, 1 mA, calibration idle | | 2.33 | 3.5 (row) | uA | S conv, transistors |
-| comparator delay | 1 mA ramp | 47 (fast) | 49 | 56 (slow) | ns | S comp, schematic |
-| reset (pulse) width | 1 mA | 66 | 74 | 89 | ns | S conv and model (samples) |
-| first pulse after calibration ends | 100 uA, from HOLD falling | 26.1 | 35.7 | 47.6 | us | S startup, transistors |
-| offset the calibration cancels (reach) | 30 samples | 7.8 | 8.6 | | mV | S model |
-| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | -2.23 / -0.57 / -3.09 | +-5 (row) | % | S agree |
+| charge per pulse | 100 uA, calibrated code | 1.98 (fast) | 2.88 | 3.97 (slow) | nC | S conv, transistors (X) |
+| charge per pulse | 1 mA, calibrated code | 2.24 (fast) | 3.29 | 4.61 (slow) | nC | S conv, transistors (X) |
+| charge per pulse | 10 uA, calibrated code (signal 2 nA, residual 1.5 to 2.5 nA) | 1.17 (fast) | 1.52 | 1.97 (slow) | nC | conv at each corner (X), row conv_10u |
+| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 1.65 / 1.94 | | 4.45 / 5.03 | nC | S model |
+| pulse rate | 10 uA / 100 uA / 1 mA | | 6.56 / 34.7 / 304 | | kHz | S conv, transistors (X) |
+| relative error after the dead-time-corrected two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 6.96 / 7.16 / 10.46 | 12 (row) | % | S model (noise estimated) |
+| the same, uncorrected fit | worst of 30 samples: tt / slow / fast | | 7.09 / 7.26 / 10.84 | | % | S model |
+| relative error, 10 uA to 1 mA | 30 samples, all corners | 13.1 | | **52.6** | % | S model (stretch row 25 %, missed) |
+| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.40 (fast) | | 2.71 / 2.74 / 2.66 | nA | S model (row 0.5 to 4) |
+| the same, worst of the offset and +-half an LSB | 30 samples: tt / slow / fast | 1.40 (fast) | | 2.78 / 2.77 / 2.61 | nA | S model (row 0.5 to 4) |
+| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.42 (tt) | | **0.82** (fast) | nA | S model (plan 0.25, missed) |
+| input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.45 | 2.55 | 2.77 | % | S model, estimate from .noise |
+| transconductance | small signal, calibrated code | 3.54 | 3.96 | 4.21 | uS | S model, 90 samples |
+| Gm at 50 mV against small signal | | -1.24 | -0.96 | -0.48 | % | S gm, extracted (row +-10 %) |
+| supply current | tt, 1 mA, calibration idle | | 2.35 | 3.5 (row) | uA | S conv, transistors (X) |
+| comparator delay | 1 mA ramp | 48.3 (fast) | 51.0 | 58.1 (slow) | ns | S comp (X) |
+| reset (pulse) width | 1 mA | 66.8 | 74 | 102.5 | ns | S conv (71 to 82 ns at the corners) and model transient (samples, X) |
+| dead time t_d (delay plus reset) | 1 mA, 30 samples | 103.5 | 110.2 | 141.6 (slow) | ns | S model transient (X) |
+| first pulse after calibration ends | 100 uA, from HOLD falling | 26.4 | 35.0 | 46.3 | us | S startup, transistors (X) |
+| offset the calibration cancels (reach) | 30 samples | **7.86** (slow) | 8.62 | | mV | S model (plan 8 mV) |
+| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | -2.70 / -2.49 / -1.79 | +-5 (row) | % | S agree |
 | calibration time | RST_N rising to DONE | 13.86 | | 13.89 | ms | L, RTL |
-| logic size | after routing, fillers aside | | 130 cells, 2,059 um2 | 300 cells | | F |
-| logic leakage | asleep, typical Liberty | | 16.4 (synthesised), 19.9 (routed) | 20 (plan) | nA | `benches/logic/leakage.sh`, estimate from the kit's tables |
-| logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.45 / 0.15 ns | | | | F, routed, extracted |
-| core area | tomeli_core as drawn | | 14,057 (75.7 x 185.7 um) | | um2 | C (goal 10,000, missed) |
+| PULSE pin before DONE | every logic bench case, +-5 and +-8 mV among them | | 0 edges | 0 | | L, RTL |
+| logic size | after routing, fillers aside | | 140 cells | 300 cells | | F |
+| logic leakage | asleep, typical Liberty | | 16.6 (synthesised), 20.9 (routed) | 20 (plan) | nA | `benches/logic/leakage.sh`, estimate from the kit's tables |
+| logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.43 / 0.15 ns | | | | F, routed, extracted |
+| core area | tomeli_core as drawn | | 14,093 (75.7 x 186.2 um) | | um2 | C (goal 10,000, missed) |
 
-Bold figures miss their row (signoff/pending lists each with its cause): the stretch row from 10
-uA, where the signal is 2 nA and the noise estimate and the residual's drift dominate. The charge
-per pulse spreads about -34 % / +52 % over the corners, mostly from the swing's resistor in rhigh
+Bold figures miss their row or the plan's target (signoff/pending lists each with its cause): the
+stretch row from 10 uA, where the signal is 2 nA and the noise estimate and the residual's drift
+dominate; the drift itself (gm-drift); the reach at slow (dac-reach-slow). The charge per pulse
+spreads about -34 % / +54 % over the corners, mostly from the swing's resistor in rhigh
 (chosen for its temperature coefficient, doc/attempts/rel_error-6.md); the two-point fit takes
 it out.
 
 ## Calibration
 
 While RST_N is low, SHORT and HOLD are high: the transconductor's inputs are shorted and the
-integrator is held at VRST; PULSE is low. After RST_N rises:
+integrator is held at VRST; the PULSE pin is low until DONE. After RST_N rises:
 
 | time after RST_N rises | event |
 |---|---|
@@ -117,7 +124,7 @@ integrator is held at VRST; PULSE is low. After RST_N rises:
 After DONE the logic is still (no register toggles) until the next RST_N. The calibration holds
 for a temperature change of 10 C (the rel_error figures above): re-run it (pulse RST_N) when the
 die has moved further. PULSE edges that HOLD might cause are never counted (doc/tomeli_cal.md,
-case 1).
+case 1), and none of the search's own pulses reaches the pin, which tomeli_cal gates by DONE.
 
 ## Using the count
 
@@ -172,4 +179,4 @@ Conversion at 100 uA, tt: VINT ramps from VRST to VTH+, RST resets it, PULSE goe
 ![tomeli_core layout](tomeli_core.png)
 
 The drawn transconductor core (`make png`): the trim DAC array below, the Gm and input switches
-above; 75.7 x 185.7 um.
+above; 75.7 x 186.2 um.

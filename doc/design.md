@@ -263,6 +263,8 @@ sign-off run (`signoff run signoff/tomeli.toml -j 6`, the core 75.7 x 185.7 um =
 residual 1.10 to 2.72 / 1.30 to 2.75 / 1.52 to 2.59 nA, err_pct 3.83 to 10.29 / 3.20 to 7.31 /
 2.54 to 7.24 %, gout -5.30 to -3.92 / -1.93 to -1.67 / -4.15 to -2.07 nS and drift -0.71 to
 +0.24 / -0.50 to +0.32 / -0.30 to +0.49 nA at fast / tt / slow (doc/attempts/rel_error-6.md).
+With the cascode bias and swing of doc/notes/ramp-top-slow.md and XCN1 17u (commit 6a35774, the
+core 75.7 x 186.2 um = 14,093 um2), the same run gives the figures of README.md.
 
 Cascode bias and XCN1 now (doc/notes/ramp-top-slow.md, doc/attempts/gm-drift-1.md): VCP comes
 from one PMOS diode in strong inversion (XBP1-XBP2, 0.15u/20u at 25 nA; XBS3-XBS2 its copy for
@@ -273,12 +275,13 @@ VCN's 25 nA), so that the K copies sit at vdss + about 40 mV at every corner: mi
 against 0.6 to 1.3 nA of compression before. XCN1 17u/4u (was 24u/4u) centres the stage's drift
 at fast. Figures: scratch dc sweeps of the schematic core (inswitch, gm, dac; inputs shorted;
 plain ngspice, kit corner models), not the extracted core. The error model on the extracted
-core of this netlist (`signoff sim signoff/tomeli.toml model --corner fast --samples 30 -j 3`):
-residual 1.13 to 2.63 nA, rel_error 3.70 to 10.45 %, drift -0.27 to +0.77 nA, gout -6.68 to
--4.08 nS, q 1.72 to 2.26 nC (100 uA) and 1.98 to 2.54 nC (1 mA), reach 8.93 to 9.94 mV. The
-VCN single-diode variant was tried and not kept (doc/notes/ramp-top-slow.md). Design review of
-this change: the model's and trim's search still take one chord at mid-ramp (F5's second half,
-outside these blocks); the +3 sigma headroom at slow, F3 at ff 70 C 1.08 V and the boost line are
+core of this netlist, fast corner, 30 samples (`signoff run signoff/tomeli.toml` on the netlists of
+commit 6a35774): residual 1.40 to 2.66 nA, rel_error 2.73 to 10.46 %, drift -0.14 to +0.82 nA,
+gout -5.98 to -4.30 nS, q 1.65 to 2.24 nC (100 uA) and 1.94 to 2.61 nC (1 mA), reach 9.09 to
+10.09 mV; at slow gout -1.82 to -1.55 nS (-4.15 to -2.07 before). The VCN single-diode variant
+was tried and not kept (doc/notes/ramp-top-slow.md). Design review of this change
+(doc/design_review.rst, V1 to V9): the search on measured ramps is now in the model and the
+benches' trim; the +3 sigma headroom at slow, F3 at ff 70 C 1.08 V and the boost line are
 answered in tomeli_integ below.
 
 ## tomeli_dac
@@ -422,7 +425,7 @@ earlier plan gave 6,380 um2, the 45 um2 units widened the unit array from 57 to 
 
 The whole core (layout/tomeli_core.py: the DAC below, the Gm half of layout/gm.py mirrored above
 it so that both halves' pins face the gap between them, where metal4 risers and metal5 buses join
-the rails, OUT and IGM) measures 75.7 x 185.7 um = 14,057 um2 against the 10,000 um2 goal (`make
+the rails, OUT and IGM) measures 75.7 x 186.2 um = 14,093 um2 against the 10,000 um2 goal (`make
 layout`); `signoff run signoff/core.toml --only drc,lvs -j 2` gave zero DRC errors and an LVS
 match. The figures of the whole `signoff run signoff/core.toml` are those of README.md. Picture:
 doc/tomeli_core.png (`make png`).
@@ -446,7 +449,7 @@ residual falls.
 Drawn: `make layout` runs layout/tomeli_core.py (klayout.db), which places tomeli_dac
 (layout/dac.py) below tomeli_gmsw (layout/gm.py: tomeli_inswitch and tomeli_gm), joins VDD, VSS,
 OUT and IGM over the gap on metal4 and metal5, and labels every port on metal in the top cell;
-build/gds/tomeli_core.gds is not committed. Drawn size 75.7 x 185.7 um = 14,057 um2 against the
+build/gds/tomeli_core.gds is not committed. Drawn size 75.7 x 186.2 um = 14,093 um2 against the
 10,000 um2 goal (missed, signoff/pending); `signoff run signoff/core.toml` checks DRC, LVS, the
 extraction (C only), core_gm_linearity on the extraction and the planted layout fault
 (tests/faults/dac_bit0_on_bit1.patch, bit 0's unit wired to bit 1, caught by LVS); its figures

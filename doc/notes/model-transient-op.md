@@ -45,3 +45,7 @@ read its ops from it (doc/calibration_record.md; signoff/pending trim-optran).
 
 Open: why every homotopy fails at reltol 1e-4 on this DAC at slow, 0 C (see also
 doc/notes/dac-startup.md).
+
+Later: the model no longer prints dac_sup_err_na (the DAC's superposition check against its bits'
+sum) nor residual_sum_na; the search now reads each code's own current along the ramp (doc/model.md),
+so the figures above are of the bench as it was then.
