@@ -60,12 +60,13 @@ flow:
 	flow/run.sh
 
 # three offsets: +-5 mV, and the model's least-margin sample of residual_halflsb at slow (its
-# offset less the nominal sample's, doc/calibration_record.md)
-VOS_WORST ?= -1.74e-3
+# offset less the nominal sample's, -1.74 mV; -1.7 mV, where ngspice converges,
+# doc/calibration_record.md)
+VOS_WORST ?= -1.7e-3
 calrecord: layout
 	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=5e-3 --out build/record/pos
 	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=-5e-3 --out build/record/neg
-	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=$(VOS_WORST) --out build/record/worst
+	$(SIGNOFF) sim benches/record.toml calrec --corner slow --at vos=$(VOS_WORST) --out build/record/worst2
 
 # the datasheet's figures read a whole sign-off run (make signoff) and the record's folders
 plots:

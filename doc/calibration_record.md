@@ -9,6 +9,13 @@ design review and case 1 of doc/design_review.rst on the logic side. Run once ou
 
     signoff sim benches/record.toml calrec --corner slow --at vos=5e-3  --out build/record/pos
     signoff sim benches/record.toml calrec --corner slow --at vos=-5e-3 --out build/record/neg
+    signoff sim benches/record.toml calrec --corner slow --at vos=-1.7e-3 --out build/record/worst2
+
+The third offset is the model's least-margin sample of the row residual_halflsb at slow (sample
+28: its offset at code 32, -2.17 mV, less the nominal sample's, -0.43 mV; model bench of
+`signoff run signoff/tomeli.toml` and `signoff sim signoff/tomeli.toml model --corner slow
+--samples 0`). At -1.74 mV the transient stopped at 4.53 ms with 'timestep too small' (run folder
+build/record/worst); -1.7 mV, the same position to 0.04 mV (0.15 LSB), was run in its place.
 
 Configuration benches/record.toml (outside signoff/, no limit), deck benches/record/calrec.sp,
 measurement benches/record/calrec.ctl (tests: tests/cases/record_*.sp, run by `make test`).
@@ -64,7 +71,31 @@ figure comes from a model.
   means (OUT held at mid-ramp), here with everything on VINT (core, reset switch, comparator
   input, wiring) and with the code the logic set.
 
-## Results
+## Results on the netlists of commit 6a35774
+
+The runs above on the front end of commit 6a35774 (the Gm's PMOS cascode from one strong-inversion
+diode, the swing 15 % lower on 2.35 pF, XCN1 17u; the search of benches/meas/trim.ctl on
+measured ramps; the logic with its PULSE pin gated by DONE), one core each, beside a whole
+sign-off run and the crossings.
+
+| figure | +5 mV | -5 mV | -1.7 mV |
+|---|---|---|---|
+| planted current into VINT (ioff_na); Gm (gm_us) | POS_IOFF | -19.89 nA; 3.977 uS | WORST_IOFF |
+| static search on the trim fixture (measured ramps): code, residual at mid-ramp | POS_TRIM | 10, 1.83 nA | WORST_TRIM |
+| pulses in the windows of bits 5 to 0 | POS_N | 0, 0, 8, 0, 4, 1 | WORST_N |
+| code from those counts (code_counts) and on D5..D0 at the end (rec_code) | POS_CODE | 10, 10 | WORST_CODE |
+| DONE rising (done_ms); ERR | POS_DONE | 13.926 ms; 0 | WORST_DONE |
+| PULSE rises with HOLD high (hold_pulses); the PULSE pin's rises before DONE (pin_pulses) | POS_PIN | 0; 0 | WORST_PIN |
+| margin of the bias nodes to the first trial bit (bias_margin_ms); VBN, VP2 at the bit-5 window less before D5 | POS_BIAS | 0.012 ms; +2.91, -3.02 mV | WORST_BIAS |
+| VINT's capacitance (c_pf); residual after DONE (rec_ires_na) | POS_RES | 2.798 pF; 1.85 nA | WORST_RES |
+
+At -5 mV the recorded search ends on the code of the static search on measured ramps (10), with
+the residual it predicted (1.85 against 1.83 nA): the one-code gap of the earlier record is gone.
+The model at slow without mismatch ends on code 28 (2.54 nA) at zero planted offset, where the
+benches' search also ends; the model's sample 28, whose offset the -1.7 mV run plants, ends on
+code 22 with 1.51 nA (its DAC mismatch aside). The pin's pulses before DONE are 0 in every run.
+
+## Results of the earlier netlist (commit bcee678)
 
 Figures printed by the two runs (run.log in build/record/pos/spec/calrec/slow_vos_0.005 and
 build/record/neg/spec/calrec/slow_vos_-0.005); times from power-up (VDD starts at 0), RST_N

@@ -6,9 +6,10 @@ cold at high supply (ff, 0 C, 1.32 V), and passives against transistors (ss with
 ff with res and cap wcs). Every figure is from the schematic unless a row says otherwise, and
 names the command that made it.
 
-These runs are of the netlist of commit 90b2cb0 or earlier (VREF's resistor in rppd, DAC units of
-45 um2 with NB as a plain diode); they were not repeated for the present netlist, whose swing
-spreads wider with the rhigh resistor (doc/design.md, tomeli_integ).
+The conv section (whole front end) was rerun on the netlists of commit 6a35774. The other
+sections are of the netlist of commit 90b2cb0 or earlier (VREF's resistor in rppd, DAC units of
+45 um2 with NB as a plain diode, the Gm's earlier cascode bias, 2 pF); they were not repeated for
+the present netlist.
 
 ## tomeli_comp and tomeli_bias
 
@@ -80,28 +81,36 @@ low output resistance when hot (doc/notes/gm-fast-drift.md); the static VRST the
 ## Whole front end: tomeli_integ with the rest (conv bench)
 
 The conv bench (the whole front end on transistors at the calibrated code that the bench's own
-search finds at that corner, 100 uA and 1 mA loads), schematic, once at each crossing. Commands:
-`signoff sim benches/crossings.toml conv --corner CORNER --at iload=LOAD` (benches/crossings.toml
-holds the crossing corners; it is not a sign-off configuration and CI does not run it). The slow
-corner of the sign-off (ss, 0 C, 1.08 V) is in README.md's table.
+search finds at that corner, 100 uA and 1 mA loads), core extracted, the rest schematic, once at
+each crossing, on the netlists of commit 6a35774 (the Gm's cascode bias from one strong-inversion
+diode, the swing 15 % lower on 2.35 pF, the search on measured ramps). Commands: `signoff sim
+benches/crossings.toml conv --corner CORNER --at iload=LOAD` (the commands of `make crossings`,
+run two at a time; benches/crossings.toml holds the crossing corners; it is not a sign-off
+configuration and CI does not run it). The slow corner of the sign-off (ss, 0 C, 1.08 V) is in
+README.md's table.
 
 | figure | ff, 70 C, 1.08 V | ff, 0 C, 1.32 V | ss, 0 C, 1.08 V, res and cap bcs | ff, 70 C, 1.32 V, res and cap wcs | row or target |
 |---|---|---|---|---|---|
-| calibrated code / residual (nA) / window threshold (nA) | 28 / 1.69 / 0.245 | 30 / 1.83 / 0.243 | 30 / 1.42 / 0.240 | 27 / 2.25 / 0.368 | residual 0.5 to 4 nA (nominal sample) |
-| charge per pulse at 100 uA / 1 mA (nC) | 2.68 / 3.00 | 2.08 / 2.34 | 2.27 / 2.55 | 3.69 / 4.22 | q_per_pulse, 1.5 to 6: met |
-| supply at 100 uA / 1 mA (uA) | 2.25 / 2.41 | 2.32 / 2.60 | 2.03 / 2.18 | 2.38 / 2.57 | 3.5 at tt only |
-| reset width at 100 uA / 1 mA (ns) | 71 / 69 | 81 / 80 | 65 / 77 | 93 / 89 | 50 to 100 |
-| VINT at opening less static VRST, 100 uA / 1 mA (mV) | +0.60 / +1.49 | -2.79 / -1.91 | +3.59 / +2.20 | +0.17 / +1.43 | within 1 mV (R2): missed at three |
-| static VRST (V) | 0.271 | 0.365 | 0.426 | 0.300 | above the Gm's NMOS output need (F3) |
+| calibrated code / residual (nA) / window threshold (nA) | 31 / 1.63 / 0.182 | not run (below) | 29 / 1.92 / 0.214 | 30 / 2.62 / 0.373 | residual 0.5 to 4 nA (nominal sample) |
+| charge per pulse at 100 uA / 1 mA (nC) | 2.01 / 2.28 | not run | 2.03 / 2.34 | 3.69 / 4.30 | q_per_pulse, 1.5 to 6: met where run |
+| supply at 100 uA / 1 mA (uA) | 2.24 / 2.49 | not run | 2.03 / 2.21 | 2.36 / 2.58 | 3.5 at tt only |
+| reset width at 100 uA / 1 mA (ns) | 70 / 69 | not run | 81 / 80 | 89 / 89 | 50 to 100 |
+| VINT at opening less static VRST, 100 uA / 1 mA (mV) | +0.24 / +0.61 | not run | -1.57 / -0.81 | +0.12 / +0.79 | within 1 mV (R2): missed at ss, res and cap bcs, 100 uA |
+| static VRST (V) | 0.271 | not run | 0.426 | 0.300 | above the Gm's NMOS output need (F3) |
 
-Every crossing converts, and the charge per pulse stays inside its row; its spread over the
-crossings, 2.08 to 4.22 nC, is wider than the +-15% that R11 aims at, because the swing follows
-the rppd (+-10%) and the capacitor (cap bcs and wcs) while Gm follows the MOS corner and the
-temperature (Gm 4.56 uS at ff, 0 C, 1.32 V). F3 is confirmed: at ff, 70 C, 1.08 V the static
-VRST is 0.271 V, and the ramp's first 30 mV run with the Gm's NMOS output at the edge of
-saturation; it converts (3.00 nC at 1 mA) and the calibration still ends inside the DAC's reach.
-The level is not mended here: doc/notes/gm-fast-drift.md gives the fix (a level with less corner
-spread) and signoff/pending lists it (f3-vrst-fast, gm-drift-fast).
+ff, 0 C, 1.32 V did not run: at both loads the trim fixture's first operating point (the ac
+analysis that reads the integrator's capacitance) failed with 'Transient op failed, timestep too
+small' and the search stopped ('threshold 0 A'), so neither the search nor the conversion was
+simulated there on this netlist (run folders build/crossings/ff_cold_high-*; listed in
+signoff/pending crossing-ff-cold). On the earlier netlist it converted (2.08 / 2.34 nC).
+
+Every crossing that ran converts, and the charge per pulse stays inside its row; its spread,
+2.01 to 4.30 nC over these crossings, follows the swing's rhigh (+-25 %) and the
+capacitor while Gm follows the MOS corner and the temperature. F3 stands: at ff, 70 C, 1.08 V the
+static VRST is 0.271 V, under the about 0.345 V that the Gm's NMOS output needs hot; it converts
+(2.28 nC at 1 mA) and the calibration ends inside the DAC's reach (code 31). The level is not
+mended here: doc/notes/gm-fast-drift.md gives the fix (a level with less corner spread) and
+signoff/pending lists it (f3-vrst-fast).
 
 ## tomeli_dac
 
