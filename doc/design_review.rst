@@ -128,13 +128,13 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - At slow the ramp's top starved the net current: VTH+ 0.839 V, 0.24 V under VDD, where the Gm's PMOS cascode and the DAC's source cascode left saturation; a code that a one-chord search kept stalled under VTH+, and the recorded -5 mV calibration ended one code below the static search.
      - The Gm's PMOS cascode biased from one strong-inversion diode (its 5 nS point from VDD - 0.377 V to VDD - 0.264 V); the swing 15 % lower with a 2.35 pF capacitor (charge per pulse kept); the model's and the benches' search decide each trial on the code's current along a dc sweep of VINT from the held level to VTH+, and the model searches each sample also with its offset half an LSB either way.
      - model (row residual_halflsb: the worst of the three searches, 0.5 to 4 nA, 30 samples every corner); benches/meas/trim.ctl and its tests (tests/cases/trim_*.sp); make calrecord at slow (doc/calibration_record.md); doc/attempts/ramp-top-slow-1..3.md
-     - residual_halflsb met: 1.40 to 2.78 nA (``signoff run signoff/tomeli.toml`` on commit 2650f06 with this change's netlists); at slow the benches' search and the model's nominal sample both end on code 28 with 2.54 nA; VDD - VTH+ at +3 sigma about 0.28 V against the 0.33 V aimed at: missed after three recorded attempts (signoff/pending ramp-top-slow)
+     - residual_halflsb met: 1.40 to 2.78 nA (``signoff run signoff/tomeli.toml`` on commit 2650f06 with this change's netlists); at slow the benches' search and the model's nominal sample both end on code 28 with 2.54 nA, and the recorded calibrations end on the benches' code or one below (+5 mV: 47 against 48; -5 mV: 10; -1.7 mV: 22; doc/calibration_record.md); VDD - VTH+ at +3 sigma about 0.28 V against the 0.33 V aimed at: missed after three recorded attempts (signoff/pending ramp-top-slow)
    * - F6
      - medium
      - PULSE toggled at the macro's pin during calibration (PULSE = fired AND NOT HOLD, and HOLD is low in every window): 44 and 13 pulses before DONE in the records at +-5 mV.
      - tomeli_cal's PULSE_OUT = PULSE AND DONE is the macro's pin; the search counts the ungated PULSE.
      - logic bench (``make logic``: no PULSE_OUT edge before DONE in any case, PULSE_OUT against PULSE AND DONE at every edge, each PULSE after DONE on the pin, the search's own pulses checked at -8, -5, +5 and +8 mV); two planted RTL bugs (pin ungated, pin gated by HOLD) in benches/logic/mutants.sh; the flow (PULSE_OUT timed from DONE); make calrecord prints pin_pulses before DONE
-     - fixed: 0 failed checks of 92,613, both planted bugs caught; the flow's rows met (``signoff run``); pin_pulses in doc/calibration_record.md
+     - fixed: 0 failed checks of 92,613, both planted bugs caught; the flow's rows met (``signoff run``); pin_pulses 0 in the three records at slow (+5, -5 and -1.7 mV; doc/calibration_record.md)
    * - F7
      - medium
      - The model's transient deck stood a B-source and ideal code drivers in for the core.

@@ -41,11 +41,10 @@ the macro's pin only once DONE.
 
 ## Results
 
-From `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` (what CI runs) on the
-netlists of commit 6a35774, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap
-wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs); the conv_10u figures from `signoff sim
-signoff/tomeli.toml conv --corner C --at iload=1e-5` at each corner with the same netlists and
-conv's 100 ns step ceiling. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
+From `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` in CI's run (.ci/run
+on a fresh clone of commit 6a35774, green), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs); the same figures came from
+an earlier run of the same netlists. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
 row's runs hold them: **X** = the transconductor core (switches, Gm, DAC) from its extracted
 layout (C only) with the bias tree, integrator, comparator and kit inverters from their
 schematics; **S** = schematic only; **M** = the error model (doc/model.md) on parameters that the

@@ -80,20 +80,24 @@ sign-off run and the crossings.
 
 | figure | +5 mV | -5 mV | -1.7 mV |
 |---|---|---|---|
-| planted current into VINT (ioff_na); Gm (gm_us) | POS_IOFF | -19.89 nA; 3.977 uS | WORST_IOFF |
-| static search on the trim fixture (measured ramps): code, residual at mid-ramp | POS_TRIM | 10, 1.83 nA | WORST_TRIM |
-| pulses in the windows of bits 5 to 0 | POS_N | 0, 0, 8, 0, 4, 1 | WORST_N |
-| code from those counts (code_counts) and on D5..D0 at the end (rec_code) | POS_CODE | 10, 10 | WORST_CODE |
-| DONE rising (done_ms); ERR | POS_DONE | 13.926 ms; 0 | WORST_DONE |
-| PULSE rises with HOLD high (hold_pulses); the PULSE pin's rises before DONE (pin_pulses) | POS_PIN | 0; 0 | WORST_PIN |
-| margin of the bias nodes to the first trial bit (bias_margin_ms); VBN, VP2 at the bit-5 window less before D5 | POS_BIAS | 0.012 ms; +2.91, -3.02 mV | WORST_BIAS |
-| VINT's capacitance (c_pf); residual after DONE (rec_ires_na) | POS_RES | 2.798 pF; 1.85 nA | WORST_RES |
+| planted current into VINT (ioff_na); Gm (gm_us) | +19.86 nA; 3.973 uS | -19.89 nA; 3.977 uS | -6.76 nA; 3.975 uS |
+| static search on the trim fixture (measured ramps): code, residual at mid-ramp | 48, 1.02 nA | 10, 1.83 nA | 22, 2.18 nA |
+| pulses in the windows of bits 5 to 0 | 40, 2, 0, 0, 0, 0 | 0, 0, 8, 0, 4, 1 | 0, 19, 0, 9, 4, 2 |
+| code from those counts (code_counts) and on D5..D0 at the end (rec_code) | 47, 47 | 10, 10 | 22, 22 |
+| DONE rising (done_ms); ERR | 13.926 ms; 0 | 13.926 ms; 0 | 13.926 ms; 0 |
+| PULSE rises with HOLD high (hold_pulses); the PULSE pin's rises before DONE (pin_pulses) | 0; 0 | 0; 0 | 0; 0 |
+| margin of the bias nodes to the first trial bit (bias_margin_ms); VBN, VP2 at the bit-5 window less before D5 | 0.001 ms; +2.84, -2.97 mV | 0.012 ms; +2.91, -3.02 mV | 0.011 ms; +2.91, -3.03 mV |
+| VINT's capacitance (c_pf); residual after DONE (rec_ires_na) | 2.820 pF; 2.15 nA | 2.798 pF; 1.85 nA | 2.802 pF; 2.20 nA |
 
-At -5 mV the recorded search ends on the code of the static search on measured ramps (10), with
-the residual it predicted (1.85 against 1.83 nA): the one-code gap of the earlier record is gone.
-The model at slow without mismatch ends on code 28 (2.54 nA) at zero planted offset, where the
-benches' search also ends; the model's sample 28, whose offset the -1.7 mV run plants, ends on
-code 22 with 1.51 nA (its DAC mismatch aside). The pin's pulses before DONE are 0 in every run.
+The recorded search and the static search on measured ramps agree within one code: on the same
+code at -5 mV (10) and -1.7 mV (22), with the residual predicted to 0.02 nA, and one code apart at
++5 mV (47 against 48: code 48's 1.02 nA at mid-ramp did not fire in its window, so the record
+steps back from 48 to 47 with 2.15 nA). The model's sample 28, whose offset the -1.7 mV run
+plants, ends on code 22 as well (1.51 nA, its DAC mismatch aside); the model's nominal sample at
+slow and the benches' search end on code 28 with 2.54 nA at zero planted offset. The pin's
+pulses before DONE are 0 in every run, while the search itself pulsed 42, 13 and 34 times. The
+bias margin at +5 mV is still about 1 us (signoff/pending dac-vbn-settle). Each run took about
+an hour of one core beside other jobs.
 
 ## Results of the earlier netlist (commit bcee678)
 
