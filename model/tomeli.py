@@ -123,8 +123,8 @@ def calibrate(ramp, c, v_start, v_th, window=T_WINDOW):
 
 
 def linear_ramps(icode, leak, g, v_mid, v0, v1):
-    """Ramps of every code from the single-bit currents at mid-ramp and one conductance: the
-    guess that chooses which codes to measure."""
+    """Ramps of every code from the straight line of dac_current (codes 0, 32, 63) and one
+    conductance: the guess that chooses which codes to measure."""
     out = {}
     for code in range(64):
         i = dac_current(icode, code) + leak
