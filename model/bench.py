@@ -269,11 +269,13 @@ def searches(folder, p, shifts):
 def dynamics(folder, p, code, temps):
     """Deck C, with the core at the calibrated code: curves over temperature, noise. The
     output conductance is the chord from VRST + 20 mV to 10 mV under VTH-: a dc point inside
-    the comparator's hysteresis read a wrong current once (tt, sample 2, 37 C)."""
+    the comparator's hysteresis read a wrong current once (tt, sample 2, 37 C). The sweep's end
+    lies half a step past the second point, so that rounding cannot drop it."""
     vhi = p["vref"] + p["off_lo"] - 0.01
     pre = control(vdd=float(env("SIGNOFF_VDD")),
                   tlist=f"( {temps[0]:g} {temps[-1]:g} {T_STEP:g} )",
-                  vlo=f"{p['vlo']:.6f}", vhi=f"{vhi:.6f}", vst=f"{vhi - p['vlo']:.6f}",
+                  vlo=f"{p['vlo']:.6f}", vhi=f"{vhi + (vhi - p['vlo']) / 2:.6f}",
+                  vst=f"{vhi - p['vlo']:.6f}",
                   vmid=f"{p['vmid']:.6f}")
     f = ngspice(folder, "dynamics", deck("model dynamics", ["core.inc", "code.inc"],
                                          "dynamics.ctl", code_params(code), pre),
