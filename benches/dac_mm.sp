@@ -3,14 +3,16 @@ dac_mm: trim DAC steps, bit weights and carry DNL from twelve operating points
 * extracted tomeli_core each of the twelve operating points costs about 1.5 s of gmin stepping
 * (the model bench's decks at tt), about 20 s a run against 0.55 s here, some 30 core-minutes
 * over the 91 runs, which CI's time does not hold. The extracted core's DAC is judged by the
-* model (residual, the search on measured codes) and core_mm.
+* model (residual, the search on measured codes) and core_mm. IGM reaches the reference diode
+* through a copy of the core's XRG, as in the core.
 .csparam vsupply={vdd}
 .include $ROOT/spice/tomeli_dac.sp
 vdd  vdd 0 {vdd}
 ig   0 igs 50n
 rg   igs 0 1g
 vmg  igs iref 0
-xref iref iref 0 0 sg13_lv_nmos w=1u l=8u
+xrg  iref igmg 0 rppd w=0.5u l=70u b=16
+xref igmg igmg 0 0 sg13_lv_nmos w=1u l=8u
 vout out 0 0.52
 vw1  s0 0 0
 vw2  s1 0 0

@@ -80,8 +80,11 @@ def build(ly):
            .chain(150, 6, "VSS", "gp", down=True))
     ma = Array("n", "IREF", [8000]).spine().chain(1100, 6, "VSS", "vbp", down=True)
     vbt = Array("n", "gn", [U]).spine().chain(UW, 8, "VSS", "vm").col(7500, ["vm", "gn"]).tap()
+    # PA's four units about PB, one unit
     pab = (Array("p", "vbp", [U]).tap().spine().chain(500, 4, "VDD", "vcn")
-           .chain(500, 4, "VDD", "gn").chain(1000, 2, "VDD", "zb").col(1000, ["VDD", "vbp"]))
+           .chain(500, 4, "VDD", "gn"))
+    for n in ["vbp", "vbp", "zb", "vbp", "vbp"]:
+        pab.col(1000, ["VDD", n])
     # NB's cascodes, as the bits' but apart from their array (stubs would cross)
     ncb = Array("n", "vcn", [4000]).spine()
     for _ in range(3):
@@ -97,7 +100,8 @@ def build(ly):
         [(b1, "VDD"), (pab, "VDD"), (pzt, "VDD"), (nef, "VSS"), (ma, "VSS"), (vbt, "VSS")],
         [(b2, "VDD")] + [(s, "VDD", x) for s, x in zip(sp, _lefts([a2] + sw)[1:])],
     ]
-    w, h, spines = kit.place(cell, bands, ports=PORTS)
+    # the 10 um band packed as the Gm's arrays (each keeps its own clearance)
+    w, h, spines = kit.place(cell, bands, gap=[600, 600, 0, 600], ports=PORTS)
     # pins on metal4 over a via3 at the top of each port's spine
     for n in PORTS:
         sx, a, b = spines[n]

@@ -360,16 +360,17 @@ class Array:
 # gets a metal3 spine joining them.
 # ---------------------------------------------------------------------------
 def place(cell, bands, gap=600, ports=()):
-    """bands: from the bottom, each a list of (Array, rail) or (Array, rail, least x). Returns
-    width, height and the spine {net: (x, y_bottom, y_top)}; a port's spine runs to the top
-    edge."""
+    """bands: from the bottom, each a list of (Array, rail) or (Array, rail, least x); gap
+    between arrays, or a list of one gap a band. Returns width, height and the spine {net: (x,
+    y_bottom, y_top)}; a port's spine runs to the top edge."""
     # x of each array; terminals at y = 0 of their band
     plan, bterms = [], []
-    for band in bands:
+    for bi, band in enumerate(bands):
         x, prev, row, ts = 0, None, [], []
+        g = gap[bi] if isinstance(gap, (list, tuple)) else gap
         for arr, rail, *at in band:
             if prev is not None:
-                x += gap + (1400 if prev != arr.kind else 0)
+                x += g + (1400 if prev != arr.kind else 0)
             x = max([x] + at)
             t, w, _ = arr.draw(_scratch(), x, 0, rail)
             row.append((arr, rail, x, w))

@@ -4,6 +4,7 @@ import glob
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -27,6 +28,9 @@ TRAN_FIGURES = ("vref_check_v", "vopen1_mv", "vopen2_mv", "delay_ns", "reset_ns"
 N_RAMP = 13                     # search ramps: levels from the held level to VTH+
 N_LOAD = 45                     # Gm curve: 0 to 1.1 mA in 25 uA steps
 SAME_DRAW_V = 1e-5              # VREF of two decks of one sample: same mismatch draws
+GP_GATE = {"tomeli_core": "xgm_gp", "tomeli_gm": "gp"}   # extracted core, schematic Gm
+GP_DEVICES = 8                  # XMP1-4 and XKP1-4 of tomeli_gm
+MOS = re.compile(r"(?i)sg13_(lv|hv)_[np]mos")
 
 
 class BenchError(Exception):
@@ -54,6 +58,62 @@ def env(name):
     return v
 
 
+def offset():
+    """SIGNOFF_VOS in volts, or None when it is not set."""
+    text = os.environ.get("SIGNOFF_VOS")
+    if text is None:
+        return None
+    try:
+        vos = float(text)
+    except ValueError:
+        vos = math.nan
+    if not math.isfinite(vos):
+        raise BenchError(f"SIGNOFF_VOS {text!r} is not a finite number of volts")
+    return vos
+
+
+def plant_offset(text, vos):
+    """The netlist with vos in series with the GP-side gates of the Gm's input and triode pairs:
+    in tomeli_core (extracted) or tomeli_gm (schematic) each MOS gate on GP moves to a new node
+    vos above GP, so that calibration (inputs shorted) and metering see the same offset."""
+    out, cell, moved, total = [], None, 0, 0
+    for line in text.split("\n"):
+        words = line.split()
+        key = words[0].lower() if words else ""
+        gate = GP_GATE.get(cell)
+        if key == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+        elif key.startswith(".ends"):
+            if moved:
+                node = f"{gate}_vos"
+                if re.search(rf"(?im)(?<!\S){node}(?!\S)", text):
+                    raise BenchError(f"node {node} is already in the netlist")
+                out.append(f"V{node} {node} {gate} DC {vos!r}")
+            cell, total, moved = None, total + moved, 0
+        elif (gate and key[:1] in ("x", "m") and len(words) > 5 and MOS.fullmatch(words[5])
+              and words[2].lower() == gate):
+            line = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", rf"\g<1>{gate}_vos", line)
+            moved += 1
+        out.append(line)
+    if total != GP_DEVICES:
+        raise BenchError(f"{total} MOS gates on the Gm's GP side against {GP_DEVICES}")
+    return "\n".join(out)
+
+
+def netlist():
+    """The cells that every deck includes: $SIGNOFF_NETLIST, or with SIGNOFF_VOS set its copy
+    with that offset planted (cells_vos.spice in the run's folder)."""
+    path = env("SIGNOFF_NETLIST")
+    vos = offset()
+    if vos is None:
+        return path
+    if not os.path.isfile(path):
+        raise BenchError(f"netlist {path} not found")
+    copy = pathlib.Path(env("SIGNOFF_DIR")) / "cells_vos.spice"
+    copy.write_text(plant_offset(pathlib.Path(path).read_text(), vos))
+    return str(copy)
+
+
 def spiceinit(folder):
     pdk = env("PDK_ROOT")
     osdi = sorted(glob.glob(os.path.join(pdk, OSDI, "*.osdi")))
@@ -72,7 +132,7 @@ def deck(title, parts, ctl, params="", preamble="", postamble=""):
     return "\n".join([
         title,
         f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {netlist()}",
         f".include {os.path.join(pdk, STDCELL)}",
         f".csparam vsupply={float(env('SIGNOFF_VDD'))}",
         params,
@@ -464,6 +524,8 @@ def main():
     folder = pathlib.Path(env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     out = run(folder, float(env("SIGNOFF_TEMP")))[0]
+    if offset() is not None:
+        out["vos_mv"] = offset() * 1e3
     show(out)
     return 0
 

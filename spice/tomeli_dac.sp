@@ -37,17 +37,19 @@ xs19 n19 D S B sg13_lv_nmos w=0.15u l=4u
 .ends tomeli_dac_shift
 
 .subckt tomeli_dac VDD VSS OUT D0 D1 D2 D3 D4 D5 IREF
-* ---- reference: IREF -> 8 LSB -> PMOS diode VBP ----
-xma1 vbp IREF ma1 VSS sg13_lv_nmos w=1.1u l=8u   $ MA: 50 nA x 1.1/6 = 8 LSB; W +10 % for gate current
+* ---- reference: IREF -> MA -> PMOS diode VBP (4 units) -> PB (1 unit) ----
+xma1 vbp IREF ma1 VSS sg13_lv_nmos w=1.1u l=8u   $ MA: 9 nA at XMR's gate, 16 LSB at IREF (core XRG)
 xma2 ma1 IREF ma2 VSS sg13_lv_nmos w=1.1u l=8u
 xma3 ma2 IREF ma3 VSS sg13_lv_nmos w=1.1u l=8u
 xma4 ma3 IREF ma4 VSS sg13_lv_nmos w=1.1u l=8u
 xma5 ma4 IREF ma5 VSS sg13_lv_nmos w=1.1u l=8u
 xma6 ma5 IREF VSS VSS sg13_lv_nmos w=1.1u l=8u
-xpa vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u       $ PA: scale only, need not match
+xpa1 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u      $ PA: four units of PB, same L
+xpa2 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
+xpa3 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
+xpa4 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
 * ---- sink reference: PB (4 LSB) into NB at the sinks' drain level -> VBN ----
-xpb1 zb vbp pb1 VDD sg13_lv_pmos w=1u l=10u       $ PB: half of PA, 4 LSB
-xpb2 pb1 vbp VDD VDD sg13_lv_pmos w=1u l=10u
+xpb zb vbp VDD VDD sg13_lv_pmos w=1u l=10u         $ PB: a quarter of PA, 4 LSB; a stack drifts at fast
 xcpb nbt vcp zb VDD sg13_lv_pmos w=0.15u l=2u m=4 $ cascode: LSB independent of VDD
 xnb0 nbx vbn VSS tomeli_dac_unit                  $ NB: three units at the sinks' VDS
 xnb1 nbx vbn VSS tomeli_dac_unit

@@ -84,7 +84,8 @@ XON5a ON5 D2 VDD VDD sg13_lv_pmos w=3u l=7.5u
 XON5b Q2 D2 ON5 VDD sg13_lv_pmos w=3u l=7.5u
 XCP2  Q3 VCP Q2 VDD sg13_lv_pmos w=4u l=1u         $ as XCP1: equal VDS on both sides
 * ---- NMOS cascode mirror, sinks from OUT ----
-XCN1  Q3 VCN Q4 VSS sg13_lv_nmos w=17u l=4u        $ in triode: its width centres the drift at fast
+XCN1a Q3 VCN Q4 VSS sg13_lv_nmos w=8.5u l=4u       $ in triode: its width centres the drift at fast
+XCN1b Q3 VCN Q4 VSS sg13_lv_nmos w=8.5u l=4u       $ two halves about XCN2, as drawn: not one 17u
 XNM1a Q4 Q3 NA1 VSS sg13_lv_nmos w=8u l=10u        $ 8u/40u: 320 um2 for offset
 XNM1b NA1 Q3 NA2 VSS sg13_lv_nmos w=8u l=10u       $ 2.8 uA per square, VGS about 0.3 V
 XNM1c NA2 Q3 NA3 VSS sg13_lv_nmos w=8u l=10u

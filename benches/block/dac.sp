@@ -1,7 +1,7 @@
 tomeli_dac block bench: codes, single bits, output resistance, IGM scaling, leakage, supply current
 * tt, 1.2 V, 27 C (the run adds models and every spice/*.sp).
-* IGM reference as in the Gm: 50 nA from the bias tree into an NMOS diode W=1u L=8u; its gate is
-* IREF. OUT is the integrator node, held here by a voltage source at 0.5 V (stepped 0.3 .. 0.75 V
+* IGM reference as in the core: 50 nA from the bias tree through XRG into an NMOS diode W=1u L=8u;
+* IREF is XRG's top. OUT is the integrator node, held here by a voltage source at 0.5 V (stepped 0.3 .. 0.75 V
 * for the output resistance); the current into that source is the DAC's net current into VINT.
 * D0..D5 come from kit inverters (sg13g2_inv_1, own supply) driven by the complements s0..s5:
 * DC values for the operating points, PWL edges (code 31 -> 32 at 40 us) for the transient.
@@ -14,7 +14,8 @@ tomeli_dac block bench: codes, single bits, output resistance, IGM scaling, leak
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
 igm  0 iref 50n
-xref iref iref 0 0 sg13_lv_nmos w=1u l=8u
+xrg  iref igmg 0 rppd w=0.5u l=70u b=16
+xref igmg igmg 0 0 sg13_lv_nmos w=1u l=8u
 vout out 0 dc 0.5 ac 1
 * complements of the code bits; transient: code 31 until 40 us, then code 32 (1 ns edges)
 vw1 s0 0 dc 0 pwl(0 0 40u 0 40.001u {vdd})

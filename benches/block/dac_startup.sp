@@ -5,7 +5,8 @@ tomeli_dac start-up bench
 * DC for the ops; ramps set below
 vdd  vdd  0 dc {vdd} pwl(0 0 1m {vdd})
 igm  0 iref dc 50n pwl(0 0 1m 50n)
-xref iref iref 0 0 sg13_lv_nmos w=1u l=8u
+xrg  iref igmg 0 rppd w=0.5u l=70u b=16
+xref igmg igmg 0 0 sg13_lv_nmos w=1u l=8u
 vout out 0 dc 0.5
 * bit complements, on VDD
 ew1  s0 0 vdd 0 1

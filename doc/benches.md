@@ -178,7 +178,8 @@ doc/tomeli_cal.md.
 
 ## model
 
-The error model (rows residual, rel_error, rel_error_10u, residual_nominal); doc/model.md.
+The error model (rows residual, rel_error, rel_error_10u, residual_nominal, rel_error_offset);
+doc/model.md.
 
     Command bench (python3 model/bench.py), at every corner and mismatch sample: five decks on
     one fixture (levels and thresholds at T and T +- 10 C, no core; codes 0, 32 and 63; the
@@ -195,6 +196,10 @@ The error model (rows residual, rel_error, rel_error_10u, residual_nominal); doc
             swing_mv, gout_ns, delay_ns, reset_ns, vopen_mv, leak_pa, ...), search_decks,
             search_codes, period_1m_dev_pct (the model against the extracted core's transient)
             and op_relaxed (decks run again with reltol 1e-3 after ngspice's transient fallback)
+    With SIGNOFF_VOS (volts; row rel_error_offset, +-4.5 mV, nominal sample): every deck includes
+    a copy of the cells in which a source holds the gates of the Gm's GP-side input and triode
+    pairs (the eight devices XMP1-4 and XKP1-4) vos above GP, an input offset that calibration
+    and metering see alike; the run fails unless it finds exactly eight, and prints vos_mv too.
 
 ## startup
 

@@ -30,6 +30,19 @@ in a B-source), the fixture, the parts, a `.control` block that sets the run's s
 (vdd, levels, the temperature list, the sweep's levels, the transient's start level and length),
 then the control file. The files are plain ngspice: each step is labelled in it.
 
+Planted input offset (row rel_error_offset): with SIGNOFF_VOS set (volts), every deck includes a
+copy of the cells (cells_vos.spice in the run's folder) in which the eight GP-side gates of the
+Gm's input and triode pairs (XMP1-4, XKP1-4: net xgm_gp in the extracted tomeli_core, GP in
+tomeli_gm's schematic) sit on a new node that a voltage source inside the same subcircuit holds
+vos above GP. The offset is in series with one side of the pair, so the inputs shorted
+(calibration) and metering see it alike, as they see a die's own offset; positive vos raises the
+current into VINT and the search ends on a higher code. The code's share of the residual's drift
+over 10 C grows with the offset as far as the DAC's LSB and Gm part over temperature
+(doc/design.md, tomeli_core); the row judges +-4.5 mV, past the offsets of the 30 mismatch
+samples (core_ioff in the README's run). A count of other than eight gates, a missing netlist or a value that is not a finite number
+fails the run; without the variable the decks are unchanged. The run then also prints vos_mv.
+Tests: tests/model/test_offset.py on tests/cases/vos_*.spice.
+
 The dc decks run with HOLD high: the comparator's latch is cleared, so no dc point falls inside
 its hysteresis (the core does not see HOLD; its currents agree with HOLD low within 1.3 pA at
 tt), and with itl2 = 20, which sends a code's step to gmin stepping sooner (40 % less time than
