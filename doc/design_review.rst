@@ -3,10 +3,10 @@ Tomeli: design review table
 
 Every finding of the plan's design review (R1 to R12), the case of the second review of the plan
 (case 1), the findings of the review of the first cut (F1 to F4) and of the calibrated design (F5
-to F13), and the review of the change that answers F5 and F12 (V1 to V9), with the failing case, its
-severity, the fix and the bench, test or recorded run of this project that covers it. Figures
-come from the schematic unless a row says "extracted" or "model", and name their run; the
-corner figures of the whole circuit are those of ``signoff run signoff/tomeli.toml`` as quoted in
+to F13), the review of the change that answers F5 and F12 (V1 to V9) and a planted offset (O1),
+with the failing case, its severity, the fix and the bench, test or recorded run of this project
+that covers it. Figures come from the schematic unless a row says "extracted" or "model", and
+name their run; the corner figures of the whole circuit are those of ``signoff run signoff/tomeli.toml`` as quoted in
 README.md. Severity: high (a locked row fails or a sample is lost), medium (a row holds only by
 luck or the check cannot see it), low (a figure of the wrong circuit).
 
@@ -233,6 +233,12 @@ luck or the check cannot see it), low (a figure of the wrong circuit).
      - reading spice/tomeli_integ.sp; pending
      - mended in spice/tomeli_integ.sp and doc/design.md (tomeli_integ, the swing's reason); pending gm-rout and q-spread updated
 
+   * - O1
+     - medium
+     - Planted +4.5 mV at fast: LSB a flat share of IGM, Gm falls 3 %/10 C; held-fit error 12.99 %.
+     - XRG (rppd) lifts MA's gate; the LSB falls with temperature.
+     - row rel_error_offset (model)
+     - met: 10.37 % at fast
 V1 to V9 come from a review of the change before it was built, worked on its first variant (the
 swing x 0.72 with 2.79 pF); the built design keeps the swing x 0.85 with 2.35 pF (doc/attempts/
 ramp-top-slow-2.md says why), and each status gives the built design's figure.

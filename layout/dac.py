@@ -78,12 +78,12 @@ def build(ly):
     # the top, which packs the channels tighter
     nef = (Array("n", "IREF", [U]).tap().spine().chain(150, 6, "VSS", "vcp")
            .chain(150, 6, "VSS", "gp", down=True))
-    ma = Array("n", "IREF", [8000]).spine().chain(1100, 6, "VSS", "vbp", down=True)
+    ma = Array("n", "IREF", [8000]).spine().chain(550, 6, "VSS", "vbp", down=True)
     vbt = Array("n", "gn", [U]).spine().chain(UW, 8, "VSS", "vm").col(7500, ["vm", "gn"]).tap()
-    # PA's four units about PB, one unit
-    pab = (Array("p", "vbp", [U]).tap().spine().chain(500, 4, "VDD", "vcn")
-           .chain(500, 4, "VDD", "gn"))
-    for n in ["vbp", "vbp", "zb", "vbp", "vbp"]:
+    # PA's two units about PB, one unit
+    pab = (Array("p", "vbp", [U]).tap().spine().chain(500, 2, "VDD", "vcn")
+           .chain(500, 2, "VDD", "gn"))
+    for n in ["vbp", "zb", "vbp"]:
         pab.col(1000, ["VDD", n])
     # NB's cascodes, as the bits' but apart from their array (stubs would cross)
     ncb = Array("n", "vcn", [4000]).spine()

@@ -37,19 +37,17 @@ xs19 n19 D S B sg13_lv_nmos w=0.15u l=4u
 .ends tomeli_dac_shift
 
 .subckt tomeli_dac VDD VSS OUT D0 D1 D2 D3 D4 D5 IREF
-* ---- reference: IREF -> MA -> PMOS diode VBP (4 units) -> PB (1 unit) ----
-xma1 vbp IREF ma1 VSS sg13_lv_nmos w=1.1u l=8u   $ MA: 9 nA at XMR's gate, 16 LSB at IREF (core XRG)
-xma2 ma1 IREF ma2 VSS sg13_lv_nmos w=1.1u l=8u
-xma3 ma2 IREF ma3 VSS sg13_lv_nmos w=1.1u l=8u
-xma4 ma3 IREF ma4 VSS sg13_lv_nmos w=1.1u l=8u
-xma5 ma4 IREF ma5 VSS sg13_lv_nmos w=1.1u l=8u
-xma6 ma5 IREF VSS VSS sg13_lv_nmos w=1.1u l=8u
-xpa1 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u      $ PA: four units of PB, same L
+* ---- reference: IREF -> MA -> PMOS diode VBP (2 units) -> PB (1 unit) ----
+xma1 vbp IREF ma1 VSS sg13_lv_nmos w=0.55u l=8u  $ MA: 8 LSB with XRG's IGM x R under IREF
+xma2 ma1 IREF ma2 VSS sg13_lv_nmos w=0.55u l=8u
+xma3 ma2 IREF ma3 VSS sg13_lv_nmos w=0.55u l=8u
+xma4 ma3 IREF ma4 VSS sg13_lv_nmos w=0.55u l=8u
+xma5 ma4 IREF ma5 VSS sg13_lv_nmos w=0.55u l=8u
+xma6 ma5 IREF VSS VSS sg13_lv_nmos w=0.55u l=8u
+xpa1 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u      $ PA: two units of PB, same L
 xpa2 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
-xpa3 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
-xpa4 vbp vbp VDD VDD sg13_lv_pmos w=1u l=10u
 * ---- sink reference: PB (4 LSB) into NB at the sinks' drain level -> VBN ----
-xpb zb vbp VDD VDD sg13_lv_pmos w=1u l=10u         $ PB: a quarter of PA, 4 LSB; a stack drifts at fast
+xpb zb vbp VDD VDD sg13_lv_pmos w=1u l=10u         $ PB: half of PA, 4 LSB; a stack drifted at fast
 xcpb nbt vcp zb VDD sg13_lv_pmos w=0.15u l=2u m=4 $ cascode: LSB independent of VDD
 xnb0 nbx vbn VSS tomeli_dac_unit                  $ NB: three units at the sinks' VDS
 xnb1 nbx vbn VSS tomeli_dac_unit
@@ -75,13 +73,9 @@ xps8 z vp2 VDD VDD sg13_lv_pmos w=2u l=10u
 xcp OUT vcp z VDD sg13_lv_pmos w=0.15u l=2u m=32  $ cascode: 32 units at the replica's density
 * ---- NMOS cascode bias VCN: replica cascode on VM, about 5 UT (self-cascode) ----
 xpc1 vcn vbp pc1 VDD sg13_lv_pmos w=0.5u l=10u    $ PC, PD: about 1.2 LSB each, bias only
-xpc2 pc1 vbp pc2 VDD sg13_lv_pmos w=0.5u l=10u
-xpc3 pc2 vbp pc3 VDD sg13_lv_pmos w=0.5u l=10u
-xpc4 pc3 vbp VDD VDD sg13_lv_pmos w=0.5u l=10u
+xpc2 pc1 vbp VDD VDD sg13_lv_pmos w=0.5u l=10u
 xpd1 gn  vbp pd1 VDD sg13_lv_pmos w=0.5u l=10u
-xpd2 pd1 vbp pd2 VDD sg13_lv_pmos w=0.5u l=10u
-xpd3 pd2 vbp pd3 VDD sg13_lv_pmos w=0.5u l=10u
-xpd4 pd3 vbp VDD VDD sg13_lv_pmos w=0.5u l=10u
+xpd2 pd1 vbp VDD VDD sg13_lv_pmos w=0.5u l=10u
 xcn vcn vcn vm VSS sg13_lv_nmos w=0.15u l=4u      $ replica of one sink cascode
 xvt gn gn vm VSS sg13_lv_nmos w=7.5u l=10u        $ top, S2 = 3/4
 xvb vm gn VSS tomeli_dac_unit                     $ bottom, one unit: VM = UT ln 162

@@ -1,4 +1,7 @@
 * Model 1 mA transient
+* autostop ends the transient once RST has fallen to VDD/10 after the second reset, past every
+* time that the measures below read
+.meas tran tb_end when v(rst)='0.1*vdd' fall=2 td=0.35u
 .control
 set numdgt = 10
 option noopiter
@@ -14,7 +17,9 @@ alter vhs dc = $vdd
 alter vsh dc = $vdd
 alter iload dc = 1m
 alter @vhold[pwl] = [ 0 $vstart 1 $vstart 2 $vstart 3 $vstart ]
+set autostop
 tran 1n $tstop 0 $tmax
+unset autostop
 let vh = $vdd/2
 let vth1 = v(vint) - v(vref) - $offhi
 meas tran m_r1 when v(rst)=$&vh rise=1 td=0.35u

@@ -263,8 +263,10 @@ sign-off run (`signoff run signoff/tomeli.toml -j 6`, the core 75.7 x 185.7 um =
 residual 1.10 to 2.72 / 1.30 to 2.75 / 1.52 to 2.59 nA, err_pct 3.83 to 10.29 / 3.20 to 7.31 /
 2.54 to 7.24 %, gout -5.30 to -3.92 / -1.93 to -1.67 / -4.15 to -2.07 nS and drift -0.71 to
 +0.24 / -0.50 to +0.32 / -0.30 to +0.49 nA at fast / tt / slow (doc/attempts/rel_error-6.md).
-With the cascode bias and swing of doc/notes/ramp-top-slow.md and XCN1 17u (commit 6a35774, the
-core 75.7 x 186.2 um = 14,093 um2), the same run gives the figures of README.md.
+With the cascode bias and swing of doc/notes/ramp-top-slow.md and XCN1 17u the core measured
+75.7 x 186.2 um (commit 6a35774); with XCN1 written as its two drawn halves and the core's XRG
+(doc/notes/gm-xcn1-halves.md, doc/notes/dac-lsb-follows-gm.md; the core 75.2 x 190.5 um =
+14,329 um2), the same run gives the figures of README.md.
 
 Cascode bias and XCN1 now (doc/notes/ramp-top-slow.md, doc/attempts/gm-drift-1.md): VCP comes
 from one PMOS diode in strong inversion (XBP1-XBP2, 0.15u/20u at 25 nA; XBS3-XBS2 its copy for
@@ -290,17 +292,19 @@ Six-bit trim DAC for the integrator's zero-input residual. It sources a fixed 32
 and sinks code x LSB through binary-weighted NMOS unit sinks, so the net current into OUT is
 (32 - code) x LSB: code 32 gives zero, code 0 gives +32 LSB, code 63 gives -31 LSB. All its
 currents come from the gate of the Gm's reference diode (IREF), so the LSB follows the Gm's tail
-current (R5): LSB = IGM x 1.1 / 48 by geometry.
+current (R5): LSB = IGM x (0.55 / 48) x exp(IGM R / n UT), R the core's XRG (0.63 Mohm, about 32
+mV at 50 nA); the last factor, with MA's narrow-width effect, is about 1.95 at tt. The exponential
+makes the LSB fall with temperature, as the Gm does (doc/notes/dac-lsb-follows-gm.md).
 
 | port | direction | what |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | OUT | out | integrator node VINT, 0.30 to 0.75 V |
 | D0..D5 | in | static code at VDD level (D0 = 1 LSB .. D5 = 32 LSB), gate loads only |
-| IREF | bias in | gate of the Gm's reference NMOS diode (W=1u L=8u, IGM 50 nA); only gates connect to it |
+| IREF | bias in | the core's IGM node: the gate of the Gm's reference NMOS diode (W=1u L=8u, IGM 50 nA) plus IGM x R over the core's XRG; only gates connect to it |
 
-How it works. Reference: MA (six series W=1.1u L=8u on IREF, 9.2 nA) into the PMOS diode PA;
-PB (half of PA, cascoded) gives 4 LSB into NB, four unit sinks whose gate VBN biases every unit.
+How it works. Reference: MA (six series W=0.55u L=8u on IREF, 8 LSB) into the PMOS diode PA (two
+units); PB (one unit, cascoded) gives 4 LSB into NB, four unit sinks whose gate VBN biases every unit.
 Three of NB's units sit under a cascode on VCN, as the bits' units do, so they work at the sinks'
 own VDS; the fourth is a diode on VBN, and a level shift (tomeli_dac_shift, twenty series
 W=0.15u L=4u on NBT, about 1 LSB) runs from the cascode's drain NBT down to VBN, 0.14 V at ff,
@@ -321,9 +325,9 @@ Sizes and their reasons (the netlist carries only short labels; these are the de
 | device | size | reason |
 |---|---|---|
 | unit sink | eight series W=0.75u L=10u on one gate, W/L 1/107, 60 um2 | 10 nA per square at 1.1 nA: weak inversion, where series gates act as one long device; 60 um2 for the 31 -> 32 carry (45 um2 gave a carry sigma of 0.163 LSB at 0 C and one sample in 30 past 0.5 LSB, doc/attempts/dac_dnl-3.md) |
-| MA | six series W=1.1u L=8u on IREF | copies of the reference diode's L = 8u, 10 % wider: 50 nA x 1.1 / 6 = 9.2 nA = 8 LSB of 1.15 nA, so that the LSB, low by the units' gate current and more so at ss, reaches 0.258 mV x Gm at every corner; only gates on IREF |
-| PA | W=1u L=10u, PMOS diode at 8 LSB | 83 nA per square: weak inversion (PMOS gm/ID = 10 needs about 1.5 uA per square); it sets the LSB's scale only, so its 10 um2 need not match anything |
-| PB | two series copies of PA | W/L halved: 4 LSB; cascoded (xcpb on VCP) so that its VSD, and the LSB, do not move with VDD |
+| MA | six series W=0.55u L=8u on IREF | the reference diode's L = 8u: 50 nA x 0.55 / 6 = 4.6 nA at the diode's own gate, about 8.9 nA (8 LSB) with XRG's IGM x R on top; in weak inversion, so the exponential holds; W = 0.55u for 8 LSB with that lift, so that the DAC's supply stays under 0.07 uA; only gates on IREF |
+| PA | two units W=1u L=10u, PMOS diode at 8 LSB | 45 nA per square: weak inversion (PMOS gm/ID = 10 needs about 1.5 uA per square); two units of PB so that the ratio is set by count, not by a stack |
+| PB | one unit W=1u L=10u | half of PA: 4 LSB; cascoded (xcpb on VCP) so that its VSD, and the LSB, do not move with VDD; a stack of two (the earlier PB) moved the LSB with temperature at fast |
 | NB | three units under a cascode on VCN, one unit as a diode on VBN | the three sit at the sinks' own VDS: a plain diode at VDS = VGS is under 3 UT at ff, 70 C, and its copies then rose 2 %/10 C (doc/notes/dac-diode-tempco.md); the diode unit carries the level shift's current |
 | level shift | twenty series W=0.15u L=4u, W/L 1/533 | about 1 LSB in deep weak inversion: VBN = NBT - VGS(shift), 0.13 V at ff, 70 C, so that NB's cascode keeps about 3 UT |
 | NC | four units on VBN under a cascode m=4 on VCN | the source is 8 x NC = 32 units as VBN sets them: the gate current of the units on VBN (tenths of a nA, from their long channels) and any MA or PB error move source and sinks alike, and code 32 stays at zero; costs 4.4 nA and 180 um2 |
@@ -331,10 +335,10 @@ Sizes and their reasons (the netlist carries only short labels; these are the de
 | source | eight copies of P2, 20 um2 each | about 1.5 % each (2.2 mV um / sqrt(20 um2) times gm/ID); the source never switches, so its mismatch is one fixed offset that the start-up search cancels: eight devices of 4 units rather than 32 separate units, to save area |
 | source cascode | 32 copies of W=0.15u L=2u | 1.04 nA each, the density of its replica xcpr |
 | VCN's level VM | self-cascode: bottom one unit (S1 = 1/107), top W=7.5u L=10u (S2 = 3/4) | VM must keep the sinks saturated (over 4 UT) at every corner yet leave the cascodes 0.15 V at OUT = 0.3 V; a level that tracks VT cannot do both (a unit's VGS spans 0.15 to 0.26 V over the corners). Both devices in L = 10u segments (same VT); the replica's current I2 also flows in the bottom device, so in weak inversion VM = UT ln(1 + (S2/S1)(1 + I2/I1)) = UT ln 162, about 5 UT |
-| PC, PD | four series W=0.5u L=10u each | 1/8 of PA's W/L: about 1.2 LSB each (narrow-width effect); bias only |
+| PC, PD | two series W=0.5u L=10u each | 1/8 of PA's W/L: about 1.2 LSB each (narrow-width effect); bias only |
 | xcn | one sink cascode (W=0.15u L=4u) as a diode at about 1 LSB | so the real cascodes' sources, the sinks' drains, sit at VM |
 | VCP's level ZR | self-cascode: top W=2u L=10u (S2 = 1/5), bottom five series W=0.15u L=10u (S1 = 1/333); replica xcpr, one source cascode unit as a diode | VDD - about 5 UT, the same scheme as VM |
-| xne, xnf | six series W=0.15u L=10u on IREF, about 2 nA each | fed from IREF, not from VBN, so that no loop through PB's cascode exists (no zero-current state) |
+| xne, xnf | six series W=0.15u L=10u on IREF, about 4 nA each (IREF sits IGM x R over the diode's gate) | fed from IREF, not from VBN, so that no loop through PB's cascode exists (no zero-current state) |
 | T-switch | two NMOS W=0.15u L=0.13u on D, PMOS pull-up W=0.15u L=1u at the midpoint | off, the midpoint is pulled to VDD, so the upper device sees VGS = -0.5 V (a plain switch at VGS = 0 leaks about 1 pA); the sink gates stay on VBN |
 
 Budgets (architecture sections 3 and 5, R5, R12): LSB = Gm x 0.26 mV (1.04 nA at 4 uS); reach
@@ -399,25 +403,25 @@ ratio 60 / 40 nA 1.497, supply 0.060 uA; and at ff, 70 C (res and cap bcs; a cop
 deck with the corner's models, the code sources left at 1.2 V): rout 3.51 Gohm at 1.32 V and
 3.60 Gohm at 1.08 V (code 63), lsb_na 1.112 / 1.103, supply 0.063 uA.
 
-LSB over temperature (scratch deck of doc/notes/dac-diode-tempco.md: the DAC alone, 50 nA into
-the W=1u L=8u diode, OUT 0.435 V, codes 0 and 63, dc op at T and T + 10 C, schematic): +1.06 %/10
-C at ff, 1.32 V, 60 to 70 C (+2.88 %/10 C before the sink reference), +0.53 at tt, +0.56 at ss.
-The Gm's offset current falls about 2.1 %/10 C at fast, so the drift that the model reads still
-follows the calibrated code, at 0.043 nA a code at fast (0.074 before).
+LSB over temperature (scratch deck of doc/notes/dac-lsb-follows-gm.md: the DAC alone, 50 nA
+through a copy of XRG into the W=1u L=8u diode, OUT 0.5 V, codes 0 and 63, dc op at T and T +
+10 C, schematic): -0.54 %/10 C at ff, 1.32 V, 60 to 70 C; -1.16 at tt, 17 to 27 C; -1.05 at ss,
+1.08 V, 0 to 10 C. The Gm falls about 3 %/10 C (3.2 at fast), so the drift that the model reads
+still grows with the calibrated code's distance from 32, most at fast.
 
 Sizes (gate area about 4,800 um2 in all): unit sinks 60 um2 each, 3,780 um2 for the 63 sinks,
-540 for NB, NC and the self-cascode's unit; the level shift 12; PMOS 300; MA 53; the self-cascode's top 75;
+540 for NB, NC and the self-cascode's unit; the level shift 12; PMOS 280; MA 26; the self-cascode's top 75;
 cascodes, switches and bias stacks about 100.
 
-Layout (layout/dac.py, cell tomeli_dac, built by `make layout` within tomeli_core): 75.7 x 118.1
-um = 8,937 um2 (the cell's box from layout/dac.py). The 71 units on VBN (63 sinks, NB, NC) are
+Layout (layout/dac.py, cell tomeli_dac, built by `make layout` within tomeli_core): 75.2 x 118.1
+um = 8,879 um2 (the cell's box from layout/dac.py). The 71 units on VBN (63 sinks, NB, NC) are
 one array of vertical diffusion columns under eight shared poly bars, each bit's units in mirror
 pairs about the centre (bit 0's one unit next to it, NB's diode unit opposite it), a dummy column
 with its gate, ends and body on VSS at each side, substrate ties at both sides and in the
 centre; below it the NMOS cascodes and the switches, NB's three cascodes and the level shift
 (twenty 4 um columns in series, in this band because the band of 10 um devices was already the
 widest); above it a band of everything 10 um long (PMOS sources, the bias stacks, each one
-column a segment joined in series) and a band of the PMOS cascodes and of the pull-ups, each over
+column a segment joined in series; PA's four units and PB drawn as PA PA PB PA PA columns) and a band of the PMOS cascodes and of the pull-ups, each over
 its switch; metal1 stubs, metal2 tracks, metal3 spines; the ports on metal4 over a via at the top
 of their spines, at the top edge. The plan's 5,000 um2 is not reached: with the 30 um2 units an
 earlier plan gave 6,380 um2, the 45 um2 units widened the unit array from 57 to 75 um, and the
@@ -425,7 +429,7 @@ earlier plan gave 6,380 um2, the 45 um2 units widened the unit array from 57 to 
 
 The whole core (layout/tomeli_core.py: the DAC below, the Gm half of layout/gm.py mirrored above
 it so that both halves' pins face the gap between them, where metal4 risers and metal5 buses join
-the rails, OUT and IGM) measures 75.7 x 186.2 um = 14,093 um2 against the 10,000 um2 goal (`make
+the rails, OUT and IGM, and XRG lies) measures 75.2 x 190.5 um = 14,329 um2 against the 10,000 um2 goal (`make
 layout`); `signoff run signoff/core.toml --only drc,lvs -j 2` gave zero DRC errors and an LVS
 match. The figures of the whole `signoff run signoff/core.toml` are those of README.md. Picture:
 doc/tomeli_core.png (`make png`).
@@ -441,16 +445,20 @@ The drawn core: tomeli_inswitch, tomeli_gm and tomeli_dac.
 | SHORT | in | 1 = inputs shorted for calibration |
 | D0..D5 | in | DAC code (D5 = MSB), static while metering |
 | OUT | out | current into the integrator node VINT |
-| IGM | bias in | 50 nA from tomeli_bias into the Gm's reference diode, whose gate is the DAC's reference, so the LSB follows the Gm's tail current (R5) |
+| IGM | bias in | 50 nA from tomeli_bias through XRG into the Gm's reference diode; XRG's top is the DAC's reference, so the LSB follows the Gm's tail current (R5) |
 
 Net current into OUT at zero input: Gm*Vos + (32 - code)*LSB + leakage; the code rises, the
-residual falls.
+residual falls. XRG (rppd w=0.5u l=70u b=16, 0.63 Mohm) lifts the DAC's reference IGM x R (about
+32 mV) above the Gm's diode: the LSB carries exp(IGM R / n UT) and falls with temperature, as
+Gm x Vos does, so the residual that a die's offset leaves moves less over 10 C (row
+rel_error_offset; doc/notes/dac-lsb-follows-gm.md).
 
 Drawn: `make layout` runs layout/tomeli_core.py (klayout.db), which places tomeli_dac
 (layout/dac.py) below tomeli_gmsw (layout/gm.py: tomeli_inswitch and tomeli_gm), joins VDD, VSS,
-OUT and IGM over the gap on metal4 and metal5, and labels every port on metal in the top cell;
-build/gds/tomeli_core.gds is not committed. Drawn size 75.7 x 186.2 um = 14,093 um2 against the
-10,000 um2 goal (missed, signoff/pending); `signoff run signoff/core.toml` checks DRC, LVS, the
+OUT and IGM over the gap on metal4 and metal5, draws XRG in the gap (17 segments of 70 um across
+the core, over the halves' channels but clear of their devices), and labels every port on metal in
+the top cell; build/gds/tomeli_core.gds is not committed. Drawn size 75.2 x 190.5 um = 14,329 um2
+against the 10,000 um2 goal (missed, signoff/pending); `signoff run signoff/core.toml` checks DRC, LVS, the
 extraction (C only), core_gm_linearity on the extraction and the planted layout fault
 (tests/faults/dac_bit0_on_bit1.patch, bit 0's unit wired to bit 1, caught by LVS); its figures
 are in README.md.

@@ -22,7 +22,7 @@ differs from another by about 10 mV) and fails otherwise.
 | dac.ctl | fixture and core, code from a swept index (codes.inc) | the zero-input current into VINT at mid-ramp with SHORT high at codes 0, 32 and 63 (one dc sweep of the code); the core's output conductance and capacitance at code 32 (ac on its ammeter) |
 | search.ctl | fixture and core, code from a swept index | the zero-input current with SHORT high at each code the searches need, VINT swept from the held level to VTH+ in steps of a twelfth of that span, one of them at mid-ramp (a nested dc sweep: VINT inner, code outer) |
 | dynamics.ctl | fixture and core at the calibrated code | the Gm curve (0 to 55 mV in 1.25 mV steps) and the output conductance over the ramp at T and at the shifted temperatures; the core's output capacitance; the output current noise from .noise |
-| transient.ctl | fixture and the extracted core at the calibrated code, kit inverters on D0..D5 | at 1 mA: comparator delay from the ramp's VTH+ to RST, reset width, VINT at switch opening after a quiet reset and in steady conversion, the period |
+| transient.ctl | fixture and the extracted core at the calibrated code, kit inverters on D0..D5 | at 1 mA: comparator delay from the ramp's VTH+ to RST, reset width, VINT at switch opening after a quiet reset and in steady conversion, the period; ngspice's autostop ends the run once RST has fallen after the second reset |
 
 Each deck is written by model/bench.py: the corner's header and cells from signoff, the kit's
 standard cells, `.param` lines (the code b0..b5) or the index's code list (a `pwl` of the index
