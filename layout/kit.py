@@ -1,6 +1,7 @@
 # Layout helpers for IHP SG13G2
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -40,11 +41,21 @@ def new_layout():
 
 
 def pcells():
-    """Load IHP's PCell library (SG13_dev) into this Python."""
+    """Load IHP's PCell library (SG13_dev) into this Python. Its import writes and deletes
+    preprocessed modules under fixed names in the temporary folder, so two layouts drawn at once
+    (CI's fault builds) collide there: the import gets a folder of its own."""
+    if "sg13g2_pycell_lib" in sys.modules:
+        return
     pc = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     if pc not in sys.path:
         sys.path[:0] = [pc, pc + "/pycell4klayout-api/source/python"]
-    import sg13g2_pycell_lib  # noqa: F401
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="tomeli-pcell-") as own:
+        tempfile.tempdir = own
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
 
 def place_mos(ly, cell, kind, w, l, x, y, ng=1, rot=0):

@@ -13,8 +13,9 @@ the calibration logic tomeli_cal is synthesisable SystemVerilog with a self-chec
 reset test and the kit's stock OpenROAD flow; a Python error model (doc/model.md) takes its
 parameters from transistor runs at each corner and mismatch sample and judges the residual and
 relative-error rows; doc/datasheet.md is the user's guide. Every row of the specification is
-met but its two stretch rows; of the project's own rows, two bias-copy rows are missed after three
-recorded attempts; the plan's own targets not yet met are in signoff/pending.
+met but its two stretch rows, on the mismatch samples and on a die with a planted input offset of
++-4.5 mV (row rel_error_offset); of the project's own rows, two bias-copy rows are missed after
+three recorded attempts; the plan's own targets not yet met are in signoff/pending.
 
 ## Block diagram
 

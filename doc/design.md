@@ -397,11 +397,14 @@ dac`, plain ngspice, tt models, OUT at 0.5 V, IGM 50 nA ideal), schematic:
 
 The LSB here (ideal 50 nA into the diode, OUT 0.5 V) is 2 % above the mismatch bench's, whose
 1 Gohm beside IGM and OUT at 0.52 V take a little. The table is the netlist before the sink
-reference and the 60 um2 units. On the present netlist the same bench gives at tt: lsb_na 1.112,
-i_code32 -0.103 nA, dnl_31_32 0.083 LSB, rout 10.6 Gohm (code 63), leakage 0.12 / 0.52 pA, LSB
-ratio 60 / 40 nA 1.497, supply 0.060 uA; and at ff, 70 C (res and cap bcs; a copy of the run's
-deck with the corner's models, the code sources left at 1.2 V): rout 3.51 Gohm at 1.32 V and
-3.60 Gohm at 1.08 V (code 63), lsb_na 1.112 / 1.103, supply 0.063 uA.
+reference and the 60 um2 units. On the present netlist (XRG's copy between the 50 nA and the
+diode) the same bench gives at tt: lsb_na 1.118, i_code32 -0.065 nA, dnl_31_32 0.003 LSB, rout
+10.7 Gohm (code 63), leakage 0.12 / 0.52 pA, LSB ratio 60 / 40 nA 1.79 (the exponential adds to
+the proportion), supply 0.064 uA; and at ff, 70 C, 1.32 V (`benches/block/run.sh dac ff 1.32
+70`): rout 3.58 Gohm (code 63), lsb_na 1.111, supply 0.071 uA (transient, code 32). Its LSB at
+IGM 40 nA there, 0.396 nA, is an operating point that a fresh op of the same circuit does not give
+(0.839 nA; 1.414 nA at 60 nA, ratio 1.69; scratch deck, dc op from the default homotopy): one
+more of the DAC's ngspice states of signoff/pending dac-second-op.
 
 LSB over temperature (scratch deck of doc/notes/dac-lsb-follows-gm.md: the DAC alone, 50 nA
 through a copy of XRG into the W=1u L=8u diode, OUT 0.5 V, codes 0 and 63, dc op at T and T +
