@@ -15,7 +15,8 @@ parameters from transistor runs at each corner and mismatch sample and judges th
 relative-error rows; doc/datasheet.md is the user's guide. Every row of the specification is
 met but its two stretch rows, on the mismatch samples and on a die with a planted input offset of
 +-4.5 mV (row rel_error_offset); of the project's own rows, two bias-copy rows are missed after
-three recorded attempts; the plan's own targets not yet met are in signoff/pending.
+three recorded attempts, and dac_dnl_worst reads one slow sample from an operating point of
+ngspice that is no dc solution (listed with 'tool:'); the plan's own targets not yet met are in signoff/pending.
 
 ## Block diagram
 
@@ -43,9 +44,10 @@ the macro's pin only once DONE.
 ## Results
 
 From `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` in CI's run (.ci/run
-on a fresh clone of commit 6a35774, green), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
-0 C, res and cap wcs) and fast (ff, 1.32 V, 70 C, res and cap bcs); the same figures came from
-an earlier run of the same netlists. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
+on a fresh clone of commit adbf4b5, green: both end SIGNOFF OPEN, every open item listed in
+signoff/pending), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and
+fast (ff, 1.32 V, 70 C, res and cap bcs); the model's figures also came from an earlier run of the
+same netlists. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
 row's runs hold them: **X** = the transconductor core (switches, Gm, DAC) from its extracted
 layout (C only) with the bias tree, integrator, comparator and kit inverters from their
 schematics; **S** = schematic only; **M** = the error model (doc/model.md) on parameters that the
@@ -54,39 +56,41 @@ table labels every row "schematic", after its least-extracted cell.
 
 | row (limit) | bench | tt | slow | fast | view | status |
 |---|---|---|---|---|---|---|
-| gm_linearity: Gm at 50 mV against 0 (+-10 %) | gm | -0.96 % | -1.24 % | -0.48 % | X | met |
-| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.88 nC at 100 uA, 3.29 nC at 1 mA | | | X | met |
-| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.88 / 3.29 nC | 3.97 / 4.61 nC | 1.98 / 2.24 nC | X | met |
-| conv_10u: charge per pulse at 10 uA (0.4 to 5 nC, own row) | conv | 1.52 nC, 6.56 kHz | 1.97 nC, 5.09 kHz | 1.17 nC, 8.54 kHz | X | met |
+| gm_linearity: Gm at 50 mV against 0 (+-10 %) | gm | -0.95 % | -1.23 % | -0.53 % | X | met |
+| conv_tt: charge per pulse at typical (2.4 to 3.6 nC) | conv | 2.87 nC at 100 uA, 3.28 nC at 1 mA | | | X | met |
+| q_per_pulse: charge per pulse (1.5 to 6 nC), 100 uA / 1 mA | conv | 2.87 / 3.28 nC | 3.97 / 4.61 nC | 1.98 / 2.24 nC | X | met |
+| conv_10u: charge per pulse at 10 uA (0.4 to 5 nC, own row) | conv | 1.50 nC, 6.66 kHz | 1.97 nC, 5.09 kHz | 1.16 nC, 8.62 kHz | X | met |
 | comp_delay (200 ns) | comp | 51.0 ns | 58.1 ns | 48.3 ns | X | met |
 | isupply at 1 mA, typical (3.5 uA) | conv | 2.35 uA | | | X | met |
 | isupply_stretch (2.0 uA, stretch) | conv | 2.35 uA | | | X | missed (stretch; one recorded attempt) |
-| startup: first pulse after HOLD falls (150 us) | startup | 35.0 us | 46.3 us | 26.4 us | X | met |
-| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.49 to 2.71 nA | 1.51 to 2.74 nA | 1.40 to 2.66 nA | M | met |
-| residual_halflsb: the worst of three searches, offset +-half an LSB (0.5 to 4 nA, own row) | model | 1.45 to 2.78 nA | 1.51 to 2.77 nA | 1.40 to 2.61 nA | M | met |
-| rel_error: 50 uA to 1 mA after the dead-time-corrected fit, held 10 C (12 %, 30 samples) | model | at most 6.96 % (7.09 uncorrected) | at most 7.16 % (7.26) | at most 10.46 % (10.84) | M | met |
-| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 15.5 to 37.4 % | 13.1 to 34.7 % | 13.3 to 52.6 % | M | missed (stretch; noise estimate and drift) |
-| model_agreement: model against transistors at 100 uA (+-5 %) | agree | -2.70 % | -2.49 % | -1.79 % | M against X | met |
+| startup: first pulse after HOLD falls (150 us) | startup | 34.9 us | 46.3 us | 26.4 us | X | met |
+| residual: zero-input current after calibration (0.5 to 4 nA, 30 samples) | model | 1.36 to 2.80 nA | 1.51 to 2.57 nA | 1.42 to 2.49 nA | M | met |
+| residual_halflsb: the worst of three searches, offset +-half an LSB (0.5 to 4 nA, own row) | model | 1.36 to 2.81 nA | 1.51 to 2.80 nA | 1.41 to 2.81 nA | M | met |
+| rel_error: 50 uA to 1 mA after the dead-time-corrected fit, held 10 C (12 %, 30 samples) | model | at most 5.60 % (5.70 uncorrected) | at most 5.78 % (5.86) | at most 8.54 % (8.80) | M | met |
+| rel_error_offset: the same on a die with a planted input offset of -4.5 / +4.5 mV, nominal sample (12 %, own row) | model | 6.69 / 6.15 % | 6.87 / 5.78 % | 5.51 / 10.37 % | M | met |
+| rel_error_10u: 10 uA to 1 mA (25 %, stretch) | model | 14.4 to 30.1 % | 13.2 to 26.6 % | 15.4 to 42.2 % | M | missed (stretch; noise estimate and drift) |
+| model_agreement: model against transistors at 100 uA (+-5 %) | agree | -1.80 % | -2.49 % | -2.70 % | M against X | met |
 | logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | R | met |
 | flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.43 / 0.15 ns (slow / fast) | | | F | met |
 | core drawn: DRC, LVS | core.toml | | | | layout | clean |
-| core area goal (10,000 um2) | core.toml | 14,093 um2 | | | layout | missed (pending) |
-| core_ioff, core_reach (30 samples, own rows) | core_mm | -11.0..+6.7 nA | -11.5..+6.4 nA | -10.4..+5.8 nA | X | met (3 sigma within 25 nA; margin 19.9 LSB or more) |
-| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples, own rows) | dac_mm | carry -0.30..+0.25 LSB, LSB 1.00..1.17 nA | -0.33..+0.28 LSB, 0.97..1.15 nA | -0.14..+0.37 LSB, 1.02..1.18 nA | S (tomeli_dac's schematic, benches/dac_mm.sp says why) | met, monotonic |
+| core area goal (10,000 um2) | core.toml | 14,329 um2 | | | layout | missed (pending) |
+| core_ioff, core_reach (30 samples, own rows) | core_mm | 3 sigma -17.5..+13.8 nA, margin 13.4 LSB or more | -17.8..+13.4 nA, 12.2 LSB | -16.9..+12.9 nA, 13.8 LSB | X | met (3 sigma within 25 nA; margin at least 2 LSB) |
+| dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples, own rows) | dac_mm | carry -0.26..+0.18 LSB, worst step 0.26 LSB, LSB 0.98..1.15 nA | -0.29..+0.18 LSB, 0.29 LSB but sample 27, 0.92..1.11 nA | -0.09..+0.35 LSB, 0.35 LSB, 1.00..1.15 nA | S (tomeli_dac's schematic, benches/dac_mm.sp says why) | met, monotonic, but dac_dnl_worst at slow sample 27: 27.78 LSB from an operating point that is no dc solution (tool: row in signoff/pending) |
 | comp_release, comp_hyst (30 samples, own rows) | comp_mm | VTH- - VRST 198..245 mV, hysteresis 27..40 mV | 278..327, 26..39 mV | 115..161, 30..42 mV | S | met |
 | bias_copies_ilvl / igm / icmp (2 % at 3 sigma, own rows) | bias_mm | | | 1.6 % / 2.7 % / 2.9 % (worst corner) | S | ILVL met; IGM, ICMP missed after three attempts |
 | pulse_quiet_in_hold / pulse_after_hold (own rows) | hold | 0 / 3 | 0 / 2 | 0 / 4 | X | met |
-| calibrated code / residual, the benches' own search | conv and all | 29 / 2.15 nA | 28 / 2.54 nA | 30 / 1.46 nA | X | |
+| calibrated code / residual, the benches' own search | conv and all | 29 / 2.21 nA | 28 / 2.54 nA | 30 / 1.49 nA | X | |
 | planted faults (triode gates; DAC bit 0 in the layout; DAC reference stack; logic counter) | faults | | | | X, layout, R | all four caught |
 
-Other figures of the same run: the model's transconductance 3.54 to 4.21 uS over the 90 samples,
-its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.45 to 2.77 %, the reach 7.86
-mV or more (one slow sample under the plan's 8 mV, signoff/pending dac-reach-slow), drift over 10
-C -0.42 to +0.82 nA (signoff/pending gm-drift), dead time 103.5 to 141.6 ns; conv at 100 uA / 1
-mA: pulse frequency 34.7 / 304 kHz at tt, reset width 71 to 82 ns, VINT at switch opening less
-the static VRST -0.59 / +0.02 mV at tt, +3.87 / +2.76 mV at slow, -0.31 / +0.34 mV at fast. The
+Other figures of the same run: the model's transconductance 3.48 to 4.13 uS over the 90 samples,
+its noise estimate (3 sigma of a 1 s count at 50 uA, from .noise) 2.44 to 2.77 %, the reach 7.74
+mV or more (9 of the 30 slow samples under the plan's 8 mV, signoff/pending dac-reach-slow), drift
+over 10 C -0.28 to +0.62 nA (signoff/pending gm-drift), dead time 103.4 to 141.2 ns; conv at 100 uA / 1
+mA: pulse frequency 34.8 / 305 kHz at tt, reset width 71 to 82 ns, VINT at switch opening less
+the static VRST -0.64 / -0.01 mV at tt, +4.01 / +2.75 mV at slow, -0.30 / +0.33 mV at fast. The
 PULSE pin is gated by DONE: no edge before DONE in any logic bench case. The recorded power-up
-calibrations at slow are in doc/calibration_record.md. The datasheet is doc/datasheet.md; the
+calibrations at slow are in doc/calibration_record.md (made on the DAC before XRG, not rerun on
+this netlist). The datasheet is doc/datasheet.md; the
 crossings of the ranges are in doc/crossings.md; the review findings and what covers them in
 doc/design_review.rst; design failures in doc/notes/; attempts at missed rows in doc/attempts/;
 each block's figures in doc/design.md. CI's budget is not met (signoff/pending ci-budget). The
@@ -94,8 +98,8 @@ drawn core:
 
 ![tomeli_core layout](doc/tomeli_core.png)
 
-doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout` of commit 6a35774;
-75.7 x 186.2 um, the DAC array below, the Gm and switches above.
+doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout` of commit adbf4b5;
+75.2 x 190.5 um, the DAC array below, the Gm and switches above, XRG in the gap between them.
 
 ## Set-up
 

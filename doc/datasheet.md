@@ -70,38 +70,39 @@ Inside the macro: SHORT, HOLD and D[5:0] run from tomeli_cal to the front end.
 
 Runs: **S** = `signoff run signoff/tomeli.toml` (the run that CI makes; per-bench folders in
 build/signoff/tomeli/spec/); **C** = `signoff run signoff/core.toml`; **L** = `benches/logic/run.sh`;
-**F** = `flow/run.sh`; all on the netlists of commit 6a35774. X: the core extracted, the rest of
+**F** = `flow/run.sh`; all on the netlists of commit adbf4b5. X: the core extracted, the rest of
 the front end schematic. Where a row lists three values they are tt / slow / fast.
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|---|
-| charge per pulse | 100 uA, calibrated code | 1.98 (fast) | 2.88 | 3.97 (slow) | nC | S conv, transistors (X) |
-| charge per pulse | 1 mA, calibrated code | 2.24 (fast) | 3.29 | 4.61 (slow) | nC | S conv, transistors (X) |
-| charge per pulse | 10 uA, calibrated code (signal 2 nA, residual 1.5 to 2.5 nA) | 1.17 (fast) | 1.52 | 1.97 (slow) | nC | conv at each corner (X), row conv_10u |
-| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 1.65 / 1.94 | | 4.45 / 5.03 | nC | S model |
-| pulse rate | 10 uA / 100 uA / 1 mA | | 6.56 / 34.7 / 304 | | kHz | S conv, transistors (X) |
-| relative error after the dead-time-corrected two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 6.96 / 7.16 / 10.46 | 12 (row) | % | S model (noise estimated) |
-| the same, uncorrected fit | worst of 30 samples: tt / slow / fast | | 7.09 / 7.26 / 10.84 | | % | S model |
-| relative error, 10 uA to 1 mA | 30 samples, all corners | 13.1 | | **52.6** | % | S model (stretch row 25 %, missed) |
-| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.40 (fast) | | 2.71 / 2.74 / 2.66 | nA | S model (row 0.5 to 4) |
-| the same, worst of the offset and +-half an LSB | 30 samples: tt / slow / fast | 1.40 (fast) | | 2.78 / 2.77 / 2.61 | nA | S model (row 0.5 to 4) |
-| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.42 (tt) | | **0.82** (fast) | nA | S model (plan 0.25, missed) |
-| input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.45 | 2.55 | 2.77 | % | S model, estimate from .noise |
-| transconductance | small signal, calibrated code | 3.54 | 3.96 | 4.21 | uS | S model, 90 samples |
-| Gm at 50 mV against small signal | | -1.24 | -0.96 | -0.48 | % | S gm, extracted (row +-10 %) |
+| charge per pulse | 100 uA, calibrated code | 1.98 (fast) | 2.87 | 3.97 (slow) | nC | S conv, transistors (X) |
+| charge per pulse | 1 mA, calibrated code | 2.24 (fast) | 3.28 | 4.61 (slow) | nC | S conv, transistors (X) |
+| charge per pulse | 10 uA, calibrated code (signal 2 nA, residual 1.5 to 2.5 nA) | 1.16 (fast) | 1.50 | 1.97 (slow) | nC | conv at each corner (X), row conv_10u |
+| charge per pulse, spread over 30 samples | 100 uA / 1 mA, all corners | 1.76 / 2.04 | | 4.63 / 5.10 | nC | S model |
+| pulse rate | 10 uA / 100 uA / 1 mA | | 6.66 / 34.8 / 305 | | kHz | S conv, transistors (X) |
+| relative error after the dead-time-corrected two-point fit, held 10 C, 50 uA to 1 mA | worst of 30 samples: tt / slow / fast | | 5.60 / 5.78 / 8.54 | 12 (row) | % | S model (noise estimated) |
+| the same, uncorrected fit | worst of 30 samples: tt / slow / fast | | 5.70 / 5.86 / 8.80 | | % | S model |
+| the same, a die with an input offset of -4.5 / +4.5 mV | nominal sample, offset planted at the input pair: tt / slow / fast | | 6.69 / 6.15, 6.87 / 5.78, 5.51 / 10.37 | 12 (row rel_error_offset) | % | S model |
+| relative error, 10 uA to 1 mA | 30 samples, all corners | 13.2 | | **42.2** | % | S model (stretch row 25 %, missed) |
+| zero-input residual after calibration | 30 samples: tt / slow / fast | 1.36 (tt) | | 2.80 / 2.57 / 2.49 | nA | S model (row 0.5 to 4) |
+| the same, worst of the offset and +-half an LSB | 30 samples: tt / slow / fast | 1.36 (tt) | | 2.81 / 2.80 / 2.81 | nA | S model (row 0.5 to 4) |
+| offset-current drift over 10 C | 30 samples, at the calibrated code | -0.28 (tt) | | **0.62** (fast) | nA | S model (plan 0.25, missed) |
+| input noise of the 1 s count, 3 sigma | at 50 uA (2.5 mV) | 2.44 | 2.55 | 2.77 | % | S model, estimate from .noise |
+| transconductance | small signal, calibrated code | 3.48 | 3.96 | 4.13 | uS | S model, 90 samples |
+| Gm at 50 mV against small signal | | -1.23 | -0.95 | -0.53 | % | S gm, extracted (row +-10 %) |
 | supply current | tt, 1 mA, calibration idle | | 2.35 | 3.5 (row) | uA | S conv, transistors (X) |
 | comparator delay | 1 mA ramp | 48.3 (fast) | 51.0 | 58.1 (slow) | ns | S comp (X) |
-| reset (pulse) width | 1 mA | 66.8 | 74 | 102.5 | ns | S conv (71 to 82 ns at the corners) and model transient (samples, X) |
-| dead time t_d (delay plus reset) | 1 mA, 30 samples | 103.5 | 110.2 | 141.6 (slow) | ns | S model transient (X) |
-| first pulse after calibration ends | 100 uA, from HOLD falling | 26.4 | 35.0 | 46.3 | us | S startup, transistors (X) |
-| offset the calibration cancels (reach) | 30 samples | **7.86** (slow) | 8.62 | | mV | S model (plan 8 mV) |
-| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | -2.70 / -2.49 / -1.79 | +-5 (row) | % | S agree |
+| reset (pulse) width | 1 mA | 66.8 | 74 | 102.2 | ns | S conv (71 to 82 ns at the corners) and model transient (samples, X) |
+| dead time t_d (delay plus reset) | 1 mA, 30 samples | 103.4 | 110.2 | 141.2 (slow) | ns | S model transient (X) |
+| first pulse after calibration ends | 100 uA, from HOLD falling | 26.4 | 34.9 | 46.3 | us | S startup, transistors (X) |
+| offset the calibration cancels (reach) | 30 samples | **7.74** (slow) | 8.69 | | mV | S model (plan 8 mV; 9 of the 30 slow samples under it) |
+| model against the transistors | pulse rate at 100 uA: tt / slow / fast | | -1.80 / -2.49 / -2.70 | +-5 (row) | % | S agree |
 | calibration time | RST_N rising to DONE | 13.86 | | 13.89 | ms | L, RTL |
 | PULSE pin before DONE | every logic bench case, +-5 and +-8 mV among them | | 0 edges | 0 | | L, RTL |
 | logic size | after routing, fillers aside | | 140 cells | 300 cells | | F |
 | logic leakage | asleep, typical Liberty | | 16.6 (synthesised), 20.9 (routed) | 20 (plan) | nA | `benches/logic/leakage.sh`, estimate from the kit's tables |
 | logic timing | slack at slow / fast, 5 % derate | setup 6,103 ns, hold 0.43 / 0.15 ns | | | | F, routed, extracted |
-| core area | tomeli_core as drawn | | 14,093 (75.7 x 186.2 um) | | um2 | C (goal 10,000, missed) |
+| core area | tomeli_core as drawn | | 14,329 (75.2 x 190.5 um) | | um2 | C (goal 10,000, missed) |
 
 Bold figures miss their row or the plan's target (signoff/pending lists each with its cause): the
 stretch row from 10 uA, where the signal is 2 nA and the noise estimate and the residual's drift
@@ -122,7 +123,8 @@ integrator is held at VRST; the PULSE pin is low until DONE. After RST_N rises:
 | 13.86 to 13.89 ms | the code steps one back (a positive residual of 1 to 4 nA remains); SHORT and HOLD fall, DONE rises; ERR rises with it if the search ended at code 0 or 63 |
 
 After DONE the logic is still (no register toggles) until the next RST_N. The calibration holds
-for a temperature change of 10 C (the rel_error figures above): re-run it (pulse RST_N) when the
+for a temperature change of 10 C (the rel_error figures above, on the 30 samples and on a die
+with an input offset of +-4.5 mV, at most 10.37 % at fast): re-run it (pulse RST_N) when the
 die has moved further. PULSE edges that HOLD might cause are never counted (doc/tomeli_cal.md,
 case 1), and none of the search's own pulses reaches the pin, which tomeli_cal gates by DONE.
 
@@ -142,8 +144,8 @@ agree bench's run of the same deck without mismatch):
 
 | corner | t_d least | t_d nominal sample | t_d greatest |
 |---|---|---|---|
-| tt (1.2 V, 27 C) | 103.5 ns | 110.2 ns | 117.1 ns |
-| slow (ss, 1.08 V, 0 C) | 103.7 ns | 118.0 ns | 141.6 ns |
+| tt (1.2 V, 27 C) | 103.4 ns | 110.2 ns | 116.9 ns |
+| slow (ss, 1.08 V, 0 C) | 103.7 ns | 118.0 ns | 141.2 ns |
 | fast (ff, 1.32 V, 70 C) | 110.5 ns | 116.2 ns | 121.9 ns |
 
 Use 110 ns where the corner is not known; the fit's two points take most of an error in t_d
@@ -179,4 +181,4 @@ Conversion at 100 uA, tt: VINT ramps from VRST to VTH+, RST resets it, PULSE goe
 ![tomeli_core layout](tomeli_core.png)
 
 The drawn transconductor core (`make png`): the trim DAC array below, the Gm and input switches
-above; 75.7 x 186.2 um.
+above; 75.2 x 190.5 um.

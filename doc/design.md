@@ -363,17 +363,16 @@ The reach is 31 nominal LSB over the Gm of the gm bench at code 32 (schematic, `
 signoff/tomeli.toml gm --corner C`, as run for tomeli_gm). At fast, bit 0 is 5 % short: its one
 unit sits in triode when off and draws more gate current on VBN than when on.
 
-Mismatch, extracted core, 30 fixed-seed samples a corner, `signoff sim signoff/tomeli.toml dac_mm
---corner tt,slow,fast --samples 30 -j 3` (rows dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb in
-signoff/tomeli.toml):
+Mismatch, schematic DAC (benches/dac_mm.sp), 30 fixed-seed samples a corner, from CI's `signoff run
+signoff/tomeli.toml` of commit adbf4b5 (rows dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb):
 
-| corner | dnl_31_32_lsb min..max | sigma | dnl_worst_lsb max | monotonic | lsb_na min..max (sigma) | i_code32_na min..max |
-|---|---|---|---|---|---|---|
-| tt | -0.302..+0.254 | 0.131 | 0.302 | 1 in all | 0.997..1.172 (0.041) | -0.92..+0.66 |
-| slow | -0.334..+0.275 | 0.143 | 0.334 | 1 in all | 0.965..1.151 (0.044) | -1.05..+0.62 |
-| fast | -0.137..+0.374 | 0.118 | 0.374 | 1 in all | 1.024..1.175 (0.035) | -0.70..+0.73 |
+| corner | dnl_31_32_lsb min..max | dnl_worst_lsb max | monotonic | lsb_na min..max |
+|---|---|---|---|---|
+| tt | -0.256..+0.182 | 0.256 | 1 in all | 0.977..1.152 |
+| slow | -0.288..+0.181 | 0.288, and 27.78 at sample 27 (no dc solution, doc/notes/dac-mm-false-op.md) | 1 in all | 0.922..1.108 |
+| fast | -0.095..+0.347 | 0.347 | 1 in all | 1.001..1.149 |
 
-All four rows met at every corner (limits: dac_dnl +-0.5 LSB, dac_dnl_worst 0.5 LSB,
+The rows are met at every corner but dac_dnl_worst at slow sample 27, listed in signoff/pending (limits: dac_dnl +-0.5 LSB, dac_dnl_worst 0.5 LSB,
 dac_monotonic 1, dac_lsb 0.8 to 1.3 nA). The first units (30 um2) missed dac_dnl at slow
 (doc/attempts/dac_dnl-1.md); the 45 um2 units (doc/attempts/dac_dnl-2.md) had a carry sigma of
 0.163 LSB at slow, one sample in 30 at -0.545 LSB on the draws of the present layout; these are
