@@ -3,7 +3,8 @@
 #                 prints the pulse count and the charge per pulse (conv bench, signoff sim)
 #   make test     the project's own tests: measurement code against known answers, the error
 #                 model's code, the logic bench's figure reader and planted RTL bugs, the flow's
-#                 report reader
+#                 report reader, the latch-up tie distances of the drawn core (layout/latchup.py,
+#                 on a copy drawn in build/test/)
 #   make signoff  the sign-off run on every configuration in signoff/ (as CI does)
 #   make blocks   the block benches at typical (while designing)
 #   make layout   the drawn core, build/gds/tomeli_core.gds (layout/tomeli_core.py, klayout.db)
@@ -31,6 +32,9 @@ test:
 	benches/logic/mutants.sh
 	python3 -m unittest discover -s tests/logic
 	python3 tests/flow/test_figures.py
+	$(PYTHON_EXE) -m unittest discover -s tests/layout
+	$(PYTHON_EXE) layout/tomeli_core.py build/test/tomeli_core.gds
+	$(PYTHON_EXE) layout/latchup.py build/test/tomeli_core.gds
 
 signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c; done

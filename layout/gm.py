@@ -47,7 +47,8 @@ def close_psd(cell):
 
 def arrays():
     """Bands from the bottom, each a list of (array, rail). Neighbouring arrays share their
-    ties where no device is left more than 20 um from one (LU.a)."""
+    ties where no part of a device is left more than 20 um from one (LU.a, LU.b; measured by
+    layout/latchup.py)."""
     # PMOS mirror, 2 x 7.5u a column: loads at the ends, K copies interleaved P N N P P N N P P N
     pm = Groups("p", "D1", [7500, 7500]).tap().dummy(1000, "VDD")
     pm.chain(3000, 2, "VDD", "D1").chain(3000, 2, "VDD", "D1").col(3000, ["VDD", "Q1"]).spine("D1")
@@ -84,7 +85,7 @@ def arrays():
     bn2 = Groups("n", "VCN", [8000]).spine().col(500, ["BR", "VCN"])
     bn1 = Groups("n", "BR", [10000]).spine().col(500, ["VSS", "BR"])
     ncas = Groups("n", "VCN", [4000]).dummy(1000, "VSS").col(8500, ["Q4", "Q3"])
-    ncas.col(12000, ["Q5", "OUT"]).col(8500, ["Q4", "Q3"]).spine().dummy(1000, "VSS")
+    ncas.col(12000, ["Q5", "OUT"]).col(8500, ["Q4", "Q3"]).spine().dummy(1000, "VSS").tap()
     inv = Groups("n", "SHORT", [130]).spine().col(300, ["VSS", "SHB"]).tap()
     # PMOS cascodes, in a row with the switches
     pcas = Groups("p", "VCP", [1000]).dummy(1000, "VDD").col(4000, ["Q1", "OUT"])

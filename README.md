@@ -73,6 +73,7 @@ table labels every row "schematic", after its least-extracted cell.
 | logic_bench / logic_reset | logic | 0 failed checks / 0 unknown outputs | | | R | met |
 | flow_routing, flow_setup_*, flow_hold_* (5 % derate) | flow | 0 violations; setup 6,103 ns; hold 0.43 / 0.15 ns (slow / fast) | | | F | met |
 | core drawn: DRC, LVS | core.toml | | | | layout | clean |
+| core latch-up ties: every part of P+Activ in NWell (LU.a) and of N+Activ outside NWell (LU.b) within 20 um of a tie (the kit's deck judges whole regions) | make test (layout/latchup.py) | 18.29 / 18.88 um | | | layout | met |
 | core area goal (10,000 um2) | core.toml | 14,329 um2 | | | layout | missed (pending) |
 | core_ioff, core_reach (30 samples, own rows) | core_mm | 3 sigma -17.5..+13.8 nA, margin 13.4 LSB or more | -17.8..+13.4 nA, 12.2 LSB | -16.9..+12.9 nA, 13.8 LSB | X | met (3 sigma within 25 nA; margin at least 2 LSB) |
 | dac_dnl, dac_dnl_worst, dac_monotonic, dac_lsb (30 samples, own rows) | dac_mm | carry -0.26..+0.18 LSB, worst step 0.26 LSB, LSB 0.98..1.15 nA | -0.29..+0.18 LSB, 0.29 LSB but sample 27, 0.92..1.11 nA | -0.09..+0.35 LSB, 0.35 LSB, 1.00..1.15 nA | S (tomeli_dac's schematic, benches/dac_mm.sp says why) | met, monotonic, but dac_dnl_worst at slow sample 27: 27.78 LSB from an operating point that is no dc solution (tool: row in signoff/pending) |
@@ -113,7 +114,8 @@ OpenROAD-flow-scripts at `$FLOW_HOME` (the logic's flow), and **signoff**, this 
                   # core extracted) at typical, 100 uA load; prints the calibrated code, the pulse
                   # count (pulses) and the charge per pulse (q_nc, in nC)
     make test     # the project's tests: measurement code, the error model, the logic bench's
-                  # reader, planted RTL bugs and leakage sum, the flow's report reader
+                  # reader, planted RTL bugs and leakage sum, the flow's report reader, the
+                  # drawn core's latch-up tie distances
 
 `make signoff` runs `signoff run` on every configuration in signoff/ (signoff/core.toml: the
 drawn core's DRC, LVS, extraction and its row; signoff/tomeli.toml: every row of the

@@ -227,9 +227,10 @@ both sides interleaved between them (P N N P P N N P P N), the cascode bias mirr
 inverter's PMOS; the pair and triode pair in a common-centroid row, two 10 um units a column (P
 halves outside, N halves inside, dummies at the ends), the BR replica, the followers side by side
 and the NMOS mirror (input halves outside, output inside); the IGM mirror, the VCN replica, the
-SHORT inverter and the NMOS cascodes (XCN1 as two 12u/4u halves on either side of XCN2); the
+SHORT inverter and the NMOS cascodes (XCN1 as two 8.5u/4u halves on either side of XCN2, a
+substrate tie at the array's right end); the
 input switches (GP's dummies mirrored against GN's switches) and the PMOS cascodes. Pins on
-metal4 at the top edge. 74.9 x 63.2 um = 4,737 um2 (`$PYTHON_EXE layout/gm.py`; three rows and 74.9 x 57.9 um
+metal4 at the top edge. 74.9 x 63.7 um = 4,773 um2 (`$PYTHON_EXE layout/gm.py`; three rows and 74.9 x 57.9 um
 with the 4u/2u cascodes); DRC clean and LVS matched for the cell alone (a scratch
 configuration, kind analog, the three corners, with a netlist that wraps the two subcircuits:
 `signoff run CONFIG --only drc,lvs`) and for the whole core drawn by layout/tomeli_core.py (the
@@ -432,8 +433,12 @@ earlier plan gave 6,380 um2, the 45 um2 units widened the unit array from 57 to 
 The whole core (layout/tomeli_core.py: the DAC below, the Gm half of layout/gm.py mirrored above
 it so that both halves' pins face the gap between them, where metal4 risers and metal5 buses join
 the rails, OUT and IGM, and XRG lies) measures 75.2 x 190.5 um = 14,329 um2 against the 10,000 um2 goal (`make
-layout`); `signoff run signoff/core.toml --only drc,lvs -j 2` gave zero DRC errors and an LVS
-match. The figures of the whole `signoff run signoff/core.toml` are those of README.md. Picture:
+layout`); `signoff run signoff/core.toml --only drc,lvs` gives zero DRC errors and an LVS
+match. The kit's LU.a and LU.b decks pass a whole diffusion region if any part of it is within 20
+um of a tie; layout/latchup.py (run by `make test` on a copy drawn in build/test/) measures every
+part: the worst P+Activ in NWell is 18.285 um from an NWell tie (LU.a), the worst N+Activ outside
+NWell 18.876 um from a substrate tie (LU.b), both under 20 um (doc/notes/gm-cascode-substrate-tie.md).
+The figures of the whole `signoff run signoff/core.toml` are those of README.md. Picture:
 doc/tomeli_core.png (`make png`).
 
 ## tomeli_core

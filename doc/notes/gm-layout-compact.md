@@ -14,12 +14,14 @@ build/gmlay/gmsw.toml --only drc,lvs` (a scratch copy of the cell's configuratio
 1. three bands: PMOS mirror, bias mirror and SHORT inverter's PMOS; NMOS mirror, followers and
    pair with triode pair as two 10 um units a column (same common-centroid order P K N L L N K
    P, dummies at the ends); IGM mirror with the small parts. Ties shared by neighbouring arrays
-   where no device is left over 20 um from one (LU.a). 74.8 x 65.6 um.
+   where no device is left over 20 um from one (LU.a, LU.b as the kit's deck judges them: a
+   region passes if any part of it is within 20 um). 74.8 x 65.6 um.
 2. no gap between arrays (each keeps 0.28 um clear past its own shapes; 1.4 um where the well
    changes); the BR replica (10 um) moved to the 20.9 um band, so the top band is 8.7 um tall:
    74.9 x 59.4 um.
 3. top band reordered (the inverter's tie serves the NMOS cascodes; a tie at the PMOS cascodes'
-   end): 74.9 x 58.9 um.
+   end): 74.9 x 58.9 um. The inverter's tie is over 20 um from the right part of XCN2, which now
+   has a tie of its own at the array's end (doc/notes/gm-cascode-substrate-tie.md).
 4. the always-off and always-on switch dummies' gates routed down to the rail's track in place
    of VDD and VSS tracks in the top channel: 74.9 x 57.9 um = 4,339 um2.
 All four DRC clean and LVS matched. The core (`make layout`, then `signoff run signoff/core.toml
