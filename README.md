@@ -44,7 +44,7 @@ the macro's pin only once DONE.
 ## Results
 
 From `signoff run signoff/tomeli.toml` and `signoff run signoff/core.toml` in CI's run (.ci/run
-on a fresh clone of commit adbf4b5, green: both end SIGNOFF OPEN, every open item listed in
+on a fresh clone of commit 596b56e, green: both end SIGNOFF OPEN, every open item listed in
 signoff/pending), at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and
 fast (ff, 1.32 V, 70 C, res and cap bcs); the model's figures also came from an earlier run of the
 same netlists. Mismatch rows: 30 fixed-seed samples at each corner. Views, as each
@@ -99,7 +99,7 @@ drawn core:
 
 ![tomeli_core layout](doc/tomeli_core.png)
 
-doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout` of commit adbf4b5;
+doc/tomeli_core.png: made by `make png` (layout/png.py) from `make layout` of commit 596b56e;
 75.2 x 190.5 um, the DAC array below, the Gm and switches above, XRG in the gap between them.
 
 ## Set-up

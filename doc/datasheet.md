@@ -70,7 +70,7 @@ Inside the macro: SHORT, HOLD and D[5:0] run from tomeli_cal to the front end.
 
 Runs: **S** = `signoff run signoff/tomeli.toml` (the run that CI makes; per-bench folders in
 build/signoff/tomeli/spec/); **C** = `signoff run signoff/core.toml`; **L** = `benches/logic/run.sh`;
-**F** = `flow/run.sh`; all on the netlists of commit adbf4b5. X: the core extracted, the rest of
+**F** = `flow/run.sh`; all on the netlists of commit 596b56e (S and C in CI's run of it). X: the core extracted, the rest of
 the front end schematic. Where a row lists three values they are tt / slow / fast.
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
