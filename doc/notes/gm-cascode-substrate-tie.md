@@ -10,8 +10,8 @@ leaned on the SHORT inverter's tie at its left end, 32 um from its right end. Th
 keeps a whole N+ region if any part of it is within 20 um of a tie, and the array's active is one
 region, so the kit's deck and signoff's DRC passed it.
 
-Fix: a substrate tie at the array's right end (layout/gm.py, `ncas ... .tap()`); the band was 6 um
-narrower than the core, so the size is unchanged (75.2 x 190.5 um). layout/latchup.py, run by
+Fix: a substrate tie at the array's right end (layout/gm.py, `ncas ... .tap()`); the band ends
+6.5 um inside the core's edge with it, so the size is unchanged (75.2 x 190.5 um). layout/latchup.py, run by
 `make test` on a copy of the core drawn in build/test/, measures the Euclidean distance from every
 part of P+Activ in NWell (LU.a) and N+Activ outside NWell (LU.b) to the nearest contacted tie:
 worst 18.285 um (LU.a) and 18.876 um (LU.b) after the fix. tests/layout/test_latchup.py tests it
