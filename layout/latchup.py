@@ -1,13 +1,16 @@
 # Latch-up tie distances
 import math
+import os
 import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import L  # noqa: E402
+
 LIMIT = 20.0        # um, LU.a and LU.b
 STEP = 0.005        # um, worst distance resolution
 SIDES = 512         # circle's polygon, inscribed: reach under-drawn by 0.8 nm at 20 um
-ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 
 
 def regions(path):
@@ -22,7 +25,7 @@ def regions(path):
     def r(ld):
         li = ly.find_layer(*ld)
         return (db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()).merged()
-    return ly.dbu, r(ACTIV), r(PSD), r(NWELL), r(CONT)
+    return ly.dbu, r(L["activ"]), r(L["psd"]), r(L["nwell"]), r(L["cont"])
 
 
 def reach(ties, d):

@@ -9,17 +9,18 @@ import sys
 import tempfile
 import unittest
 
-import klayout.db as db
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "layout"))
+import kit  # noqa: E402
+
 LATCHUP = ROOT / "layout" / "latchup.py"
 PATCH = ROOT / "tests" / "faults" / "gm_cascode_tie_removed.patch"
-ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
+ACTIV, PSD, NWELL, CONT = "activ", "psd", "nwell", "cont"
 
 
-def box(cell, ld, x1, y1, x2, y2):
-    ly = cell.layout()
-    cell.shapes(ly.layer(*ld)).insert(db.DBox(x1, y1, x2, y2))
+def box(cell, layer, x1, y1, x2, y2):
+    """kit.box in um."""
+    kit.box(cell, layer, *(round(v * 1000) for v in (x1, y1, x2, y2)))
 
 
 def sub_tie(cell, x, y):
@@ -41,8 +42,7 @@ class Latchup(unittest.TestCase):
         shutil.rmtree(self.dir)
 
     def layout(self, draw, name="t.gds"):
-        ly = db.Layout()
-        ly.dbu = 0.001
+        ly = kit.new_layout()
         draw(ly.create_cell("top"))
         path = os.path.join(self.dir, name)
         ly.write(path)
